@@ -1,0 +1,57 @@
+* Feed-forward adder: (a1 x1 + a2 x2 + u) / e in phase 1, reset in phase 2
+.subckt adder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
++ vcm vcmi vp vn nbias ncas pbias pcas vdda vss
+
+* OTA and common-mode loop
+xota sump sumn vp vn cmfb nbias ncas pbias pcas vdda vss ota_adder
+xcmfb vp vn cmfb vcm nbias pbias ph1 ph1b ph2 ph2b vdda vss cmfb
+
+* feedback, 0.4 pF
+xcfp sump vn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xcfn sumn vp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+
+* reset in phase 2
+* summing nodes to vcmi and the outputs shorted, so Cf holds no differential charge
+xsrstp sump ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrstn sumn ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsshn vp ph2 vn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsshp vp ph2b vn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* x1 branch, a1 / e = 0.503 of Cf
+* Top plates stay on the summing node, so only the bottom plates switch.
+xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xs1p x1p b1p ph1d vdda vss switch_boot wmain=1
+xs1n x1n b1n ph1d vdda vss switch_boot wmain=1
+xr1pn b1p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr1pp b1p ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr1nn b1n ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr1np b1n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* x2 branch, a2 / e = 0.208 of Cf
+xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xs2p x2p b2p ph1d vdda vss switch_boot wmain=0.5
+xs2n x2n b2n ph1d vdda vss switch_boot wmain=0.5
+xr2pn b2p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xr2pp b2p ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xr2nn b2n ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xr2np b2n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* input branch, 1 / e = 0.5 of Cf
+* The input is sampled in phase 2 and released to vcm in phase 1, which inverts it, so the sides are crossed.
+xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xsup vinn bup ph2d vdda vss switch_boot wmain=1
+xsun vinp bun ph2d vdda vss switch_boot wmain=1
+xrupn bup ph1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrupp bup ph1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrunn bun ph1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrunp bun ph1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wire estimate
+cw_sump sump vss 8f
+cw_sumn sumn vss 8f
+cw_vp vp vss 15f
+cw_vn vn vss 15f
+.ends adder

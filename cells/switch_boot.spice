@@ -1,0 +1,32 @@
+* Bootstrapped NMOS switch, on while clock is high
+.subckt switch_boot in out clock vdda vss wmain=1
+
+* clock inverter
+xmcp clockb clock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn clockb clock vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* main switch
+* wmain scales it with the sampled capacitor (1 um per 0.25 pF keeps tau near 0.1 ns)
+xmain in boot out vss sky130_fd_pr__nfet_01v8 w={wmain} l=0.15 ad={0.29*wmain} as={0.29*wmain} pd={2*wmain+0.58} ps={2*wmain+0.58}
+
+* boot capacitor, 80 fF against about 10 fF of gate and wiring
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+
+* off phase: charge the capacitor to vdda, hold the gate low
+xmbot bottom clockb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtop top boot vdda top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmoff mid clockb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cascode keeps the pull-down under vdda while the gate sits at vin + vdda
+xmoffc boot vdda mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* on phase: capacitor between the input and the gate
+xmin bottom boot in vss sky130_fd_pr__nfet_01v8 w={0.5*wmain} l=0.15 ad={0.145*wmain} as={0.145*wmain} pd={wmain+0.58} ps={wmain+0.58}
+xmgate boot ctl top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ctl follows the capacitor's bottom plate, so the gate PMOS sees no more than vdda
+xmctl ctl clock bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmctlh ctl boot top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire estimate
+cw_boot boot vss 2f
+cw_top top vss 2f
+.ends switch_boot

@@ -1,0 +1,115 @@
+"""DC test of the whole modulator on transistors, run by signoff as a command bench.
+
+It writes one deck around the corner's header and netlist, runs ngspice and prints
+error_pct, startup_cycles, sel_change_in_ph2dac and dac_overlap.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from modulator import measure
+from modulator.waves import read_table
+
+PERIOD = 50e-9
+CYCLES = 144
+START = 16
+COUNT = 128
+# q is valid from the SR latch, about 27 ns, until the next decision at 75 ns
+CODE_OFFSET = 45e-9
+# end of phase 1, where every OTA holds its output
+SETTLE_OFFSET = 24e-9
+SETTLE_TOLERANCE = 0.01
+
+STATE_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.vp", "xdut.vn",
+               "xdut.nbias", "xdut.pbias", "xdut.ncas", "xdut.pcas"]
+DAC_NODES = [f"xdut.{name}{unit}" for name in ("dacp", "dacpb", "dacn", "dacnb") for unit in range(4)]
+SELECT_NODES = [f"xdut.sel{unit}" for unit in range(4)]
+CODE_NODES = ["q1", "q2", "q3", "q4"]
+
+
+def deck_text(root, header, netlist, vid, seconds):
+    saved = " ".join(f"v({node})" for node in CODE_NODES + SELECT_NODES + ["xdut.ph2dac"]
+                     + DAC_NODES + STATE_NODES)
+    return f"""* modulator DC test, vid = {vid} V
+.include {header}
+.include {netlist}
+.include {root}/cells/quantizer.spice
+.include {root}/cells/dwa_bridges.spice
+.include {root}/cells/modulator.spice
+.model dwa_vlog d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"]
+.param vid={vid} amplitude=0 frequency=1e5
+.include {root}/benches/environment.spice
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 0.1n {seconds} 0 0.5n
+wrdata waves.txt {saved}
+.endc
+.end
+"""
+
+
+def figures(table, vid, vdd):
+    time = table["time"]
+    threshold = vdd / 2
+    codes = measure.cycle_codes(time, [table[f"v({node})"] for node in CODE_NODES],
+                                PERIOD, CODE_OFFSET, threshold)
+    error = measure.dc_error_pct(codes, vid, START, COUNT)
+
+    instants = measure.sample_instants(time, PERIOD, SETTLE_OFFSET)
+    def at_instants(node):
+        return np.interp(instants, time, table[f"v({node})"])
+    common_modes = [(at_instants(f"xdut.{name}p") + at_instants(f"xdut.{name}n")) / 2
+                    for name in ("x1", "x2")]
+    common_modes.append((at_instants("xdut.vp") + at_instants("xdut.vn")) / 2)
+    biases = [at_instants(f"xdut.{name}") for name in ("nbias", "pbias", "ncas", "pcas")]
+    startup = measure.settled_cycle(np.column_stack(common_modes + biases), SETTLE_TOLERANCE)
+
+    changes = measure.changes_while_high(time, table["v(xdut.ph2dac)"],
+                                         [table[f"v({node})"] for node in SELECT_NODES], threshold)
+    # a switch conducts once its gate is a threshold voltage past the rail
+    def nmos_on(gate):
+        return gate > 0.4
+    def pmos_on(gate):
+        return gate < vdd - 0.4
+    overlaps = 0
+    for unit in range(4):
+        overlaps += measure.overlap_count(time, table[f"v(xdut.dacpb{unit})"],
+                                          table[f"v(xdut.dacn{unit})"], pmos_on, nmos_on)
+        overlaps += measure.overlap_count(time, table[f"v(xdut.dacnb{unit})"],
+                                          table[f"v(xdut.dacp{unit})"], pmos_on, nmos_on)
+    mean_volts = measure.code_volts(codes[START:START + COUNT]).mean()
+    return {
+        "error_pct": error,
+        "mean_code_v": mean_volts,
+        "startup_cycles": startup,
+        "sel_change_in_ph2dac": changes,
+        "dac_overlap": overlaps,
+    }
+
+
+def main():
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vid = float(os.environ["SIGNOFF_VID"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = work / "dc.sp"
+    deck.write_text(deck_text(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              vid, (CYCLES + 1) * PERIOD))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work,
+                            stdout=open(work / "dc.log", "w"), stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed with exit code {result.returncode}, see {work / 'dc.log'}")
+    table = read_table(work / "waves.txt", ["time"])
+    for name, value in figures(table, vid, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
