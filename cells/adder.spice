@@ -4,7 +4,7 @@
 
 * OTA and common-mode loop
 xota sump sumn vp vn cmfb nbias ncas pbias pcas vdda vss ota_adder
-xcmfb vp vn cmfb vcm nbias pbias ph1 ph1b ph2 ph2b vdda vss cmfb
+xcmfb vp vn cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * feedback, 0.4 pF
 xcfp sump vn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1

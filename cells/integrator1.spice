@@ -6,12 +6,13 @@
 + nbias ncas pbias pcas vdda vss
 
 * OTA and common-mode loop
-xota sump sumn x1p x1n cmfb nbias ncas pbias pcas vdda vss ota_integrator
-xcmfb x1p x1n cmfb vcm nbias pbias ph1 ph1b ph2 ph2b vdda vss cmfb
+* Each side's output is the OTA output that feeds back to its own summing node, so the stage is non-inverting.
+xota sump sumn x1n x1p cmfb nbias ncas pbias pcas vdda vss ota_integrator
+xcmfb x1p x1n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * integration capacitors, 1 pF = four units, so the input gain is 1
-xcip sump x1n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcin sumn x1p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcip sump x1p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcin sumn x1n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * shared top plates of each side's units
 * 2 um each: 1 pF to vcmi or to the summing node within 0.3 ns

@@ -3,12 +3,13 @@
 + nbias ncas pbias pcas vdda vss
 
 * OTA and common-mode loop
-xota sump sumn x2p x2n cmfb nbias ncas pbias pcas vdda vss ota_integrator
-xcmfb x2p x2n cmfb vcm nbias pbias ph1 ph1b ph2 ph2b vdda vss cmfb
+* half the first OTA: its errors are shaped by the first integrator
+xota sump sumn x2n x2p cmfb nbias ncas pbias pcas vdda vss ota_integrator size=0.5
+xcmfb x2p x2n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * unit gain: 0.3 pF sampled and integrated, its noise is shaped by the first integrator
-xcip sump x2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcin sumn x2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xcip sump x2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xcin sumn x2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 

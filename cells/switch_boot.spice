@@ -20,7 +20,8 @@ xmoff mid clockb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xmoffc boot vdda mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * on phase: capacitor between the input and the gate
-xmin bottom boot in vss sky130_fd_pr__nfet_01v8 w={0.5*wmain} l=0.15 ad={0.145*wmain} as={0.145*wmain} pd={wmain+0.58} ps={wmain+0.58}
+* half the main switch, but never under the 0.42 um minimum width
+xmin bottom boot in vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*wmain)} l=0.15 ad={0.29*max(0.42,0.5*wmain)} as={0.29*max(0.42,0.5*wmain)} pd={2*max(0.42,0.5*wmain)+0.58} ps={2*max(0.42,0.5*wmain)+0.58}
 xmgate boot ctl top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ctl follows the capacitor's bottom plate, so the gate PMOS sees no more than vdda
 xmctl ctl clock bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,0 +1,64 @@
+* First integrator settling after its worst step in operation
+* x1 steps by 0.53 V differential (0.66 of full scale, the largest u - v - g x2 at -1 dBFS in the ideal loop),
+* from -0.2 V to +0.33 V, in the fourth cycle. DAC code 0 throughout, resonator input at rest.
+
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_source clk 50
+vvrefp vrefp_source 0 1.2
+rvrefp vrefp_source vrefp 10
+vvrefn vrefn_source 0 0.4
+rvrefn vrefn_source vrefn 10
+vvcm vcm_source 0 0.8
+rvcm vcm_source vcm 10
+vvcmi vcmi_source 0 0.3
+rvcmi vcmi_source vcmi 10
+iibias vdda ibias 10u
+ribias vdda ibias 1meg
+
+* input: 0 for two cycles, -0.2 V, then +0.53 V
+vinp vinp_source 0 pwl(0 0.8 55n 0.8 55.2n 0.7 130n 0.7 130.2n 1.065)
+rinp vinp_source vinp 50
+vinn vinn_source 0 pwl(0 0.8 55n 0.8 55.2n 0.9 130n 0.9 130.2n 0.535)
+rinn vinn_source vinn 50
+
+* selects for code 0: two units high, two low
+vsel1 sel_high 0 {vdd}
+vsel0 sel_low 0 0
+
+xbias ibias nbias ncas pbias pcas vdda 0 bias
+xclock clk ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db ph2dac latch vddd 0 clock_phases
+xdrive sel_high sel_high sel_low sel_low ph2dac
++ dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
++ dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3 vddd 0 dac_driver
+xdut vinp vinn vcm vcm
++ dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
++ dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3
++ ph1 ph1b ph2 ph2b ph1d ph2d ph2db vrefp vrefn vcm vcmi x1p x1n
++ nbias ncas pbias pcas vdda 0 integrator1
+
+* next stages as loads
+xint2 x1p x1n ph1 ph1b ph2 ph2b ph1d ph2d ph2db vcm vcmi x2p x2n
++ nbias ncas pbias pcas vdda 0 integrator2
+xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
++ vcm vcmi vp vn nbias ncas pbias pcas vdda 0 adder
+
+.csparam half_supply={vdd/2}
+
+.control
+set num_threads=1
+save x1p x1n ph2dac
+tran 0.02n 200n 0 0.05n
+let x1 = v(x1p) - v(x1n)
+meas tran edge when v(ph2dac)=$&half_supply rise=4
+meas tran before find x1 at=125n
+meas tran final find x1 at=199.5n
+let band = 0.001*abs(final - before)
+let error = abs(x1 - final)
+meas tran last when error=$&band fall=last
+let settle = (last - edge)*1e9
+echo "settle_ns = $&settle"
+echo "x1_final_v = $&final"
+.endc
+.end

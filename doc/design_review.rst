@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+specification and the plan. They worked concrete cases through it by hand and with ideal-loop Python models of
+the plan's own equations, and they simulated no circuit. A second reading of the plan against the
+specification added R11 and R12. Each finding below was fixed in the plan, and the last column names the test
+or run that covers it in this project. Where that test is not built yet, the row says so, and the open item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Poles at radius 0.4, angle 0.5 rad put the ideal loop's peak quantizer input at -1 dBFS at 1.248 to
+       1.251 of full scale, against the 1.25 overload limit. A 1% gain error or 10 mV comparator offsets gave
+       overloads.
+     - blocker
+     - Poles at radius 0.65, angle 0.70 rad (out-of-band gain 1.66), peak 1.17.
+     - Model bench (``model.overloads``, ``model.headroom_db``) and a unit test of the NTF margin. Not built
+       yet.
+   * - R2
+     - The ideal loop gives 55.9 to 56.9 dB at -2 dBFS depending on the tone's phase, so the 56 dB row
+       passed or failed on the phase with other errors at -66 dBc.
+     - blocker
+     - SNDR from the noise averaged over four fixed phases, every other error at most -70 dBc together.
+     - Model bench with a loss table at ss_hot. Not built yet.
+   * - R3
+     - A differential-difference preamplifier sees 0.4 V on both pairs at the outer threshold, so its trip
+       point falls near 0.2 V.
+     - blocker
+     - Coupling capacitors from the adder, preamplifier gates reset to the crossed ladder taps in phase 2,
+       and e = 2.
+     - ``quantizer`` bench: every trip point within 10 mV at ss_cold, ss_hot and ff_cold
+       (``quantizer_trip`` row).
+   * - R4
+     - At ss, -40 C and 1.62 V neither a regular NMOS nor PMOS passes 0.8 V, and a regular PMOS pair at
+       0.3 V leaves 0.07 V for a cascoded tail.
+     - blocker
+     - ``switch_boot`` wherever the signal passes, low-threshold transmission gates at vcm, lvt PMOS at
+       vrefp, pfet_01v8_lvt input pairs.
+     - ``switch`` bench at ss_cold and ss_hot (``switch_tau`` row) and ``ota_op`` at ss_cold
+       (``ota_headroom`` rows).
+   * - R5
+     - The locked configuration is of kind models, with no DRC, LVS or extraction, so the extracted rows
+       would be met on the schematic.
+     - blocker
+     - The drawn integrator 1 gets its layout key and a configuration of kind analog of its own.
+     - Not built yet: integrator 1 is not drawn, and its rows are simulated on the schematic.
+   * - R6
+     - The DAC took the previous code for 1 to 3 ns before the selects settled, and OTA1 slewed the wrong
+       way.
+     - major
+     - ph2dac at 29.5 ns with floating bottom plates until then, break-before-make drivers, bridge delays
+       of 0.1 ns, settling timed from ph2dac.
+     - Every ``dc`` run prints ``sel_change_in_ph2dac`` and ``dac_overlap`` (``dac_timing`` rows).
+   * - R7
+     - At plus and minus 0.4 V the loop holds one code, so dead integrators still give 0% error.
+     - major
+     - DC points at plus and minus 0.3 V, and ``codes_seen`` and ``element_spread`` in the power run.
+     - ``dc_third_typical``, ``codes_seen`` and ``element_spread`` rows. The planted faults that tie an
+       outer tap to the centre and ground integrator 2's output are not built yet.
+   * - R8
+     - At a fixed bias current gm falls by a third from -40 to 85 C, so 150 MHz at ss_cold gives 24 ns
+       settling at ss_hot.
+     - major
+     - GBW of 150 MHz at ss_hot, phase margin rechecked at ff_cold.
+     - ``settling`` at ss_hot and ss_cold, ``loop1`` at every corner.
+   * - R9
+     - The plan counted eight long runs where CI has about 15, at 8 to 13 minutes each.
+     - major
+     - At most 10 minutes a long run, and a CPU table by bench.
+     - The first ss_cold ``dc`` run was timed, and ``doc/cpu.rst`` keeps the table.
+   * - R10
+     - The first ph1 edge comes before the first decision, so a pointer released from reset takes
+       ptr + count(X), and the bridges' default levels misdrive the cells.
+     - major
+     - rst_n released after the first latch edge, bridge levels from the corner's vddd.
+     - ``dwa`` bench's reset test (``dwa_reset`` row), and the ``dc`` runs' selects after reset.
+   * - R11
+     - The model takes OTA, comparator, capacitor and switch figures but no loop coefficient, so a swapped
+       resonator (zeros at 1 plus and minus 0.114 instead of on the unit circle) drops SNDR to about 49 dB
+       while every row passes.
+     - major
+     - The model must take both integrator gains, the resonator gain and the three adder gains, with their
+       signs, from charge-transfer runs on the transistor netlists at each corner.
+     - Not built yet: the rule stands with the model's row in ``signoff/pending``.
+   * - R12
+     - Outside tt, a fault that stops charge reaching both integrators still passes the plus and minus 0.4 V
+       points, because the feed-forward path alone holds the right code.
+     - major
+     - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
+     - ``dc_third_corners`` row (0.3 V at ss_hot and ff_cold, -0.3 V at ss_cold).
+
+The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
+resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, the shared input and DAC
+capacitors, kT/C at -78 to -81 dBc, the swings at -1 dBFS (x1 0.38 V and x2 0.46 V differential), the
+folding-node pole, the power total, DAC mismatch below -90 dBc with DWA, overload recovery within two cycles,
+and the DC test's ideal error below 0.74%.
