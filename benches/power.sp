@@ -2,11 +2,13 @@
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/dwa_bridges.spice
 .include $ROOT/cells/modulator.spice
-.model dwa_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"]
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=0.5n
 
 * -1 dBFS of 0.8 V, one period over the 160 cycles after the start
 .param vid=0 amplitude=0.713 frequency=125k
 .include $ROOT/benches/environment.spice
+
+.csparam supply_volts={vdd}
 
 .control
 set num_threads=1
@@ -23,10 +25,10 @@ meas tran irefp avg i(vvrefp) from=0.8u to=8.8u
 meas tran irefn avg i(vvrefn) from=0.8u to=8.8u
 meas tran ivcm avg i(vvcm) from=0.8u to=8.8u
 meas tran ivcmi avg i(vvcmi) from=0.8u to=8.8u
-let supply = vdd*abs(ivdda)
+let supply = supply_volts*abs(ivdda)
 let references = 1.2*abs(irefp) + 0.4*abs(irefn) + 0.8*abs(ivcm) + 0.3*abs(ivcmi)
 let analog = (supply + references)*1e3
-let digital = vdd*abs(ivddd)*1e3
+let digital = supply_volts*abs(ivddd)*1e3
 echo "analog_mw = $&analog"
 echo "digital_mw = $&digital"
 wrdata power_waves.txt v(q1) v(q2) v(q3) v(q4) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)

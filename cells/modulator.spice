@@ -20,7 +20,7 @@ xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
 xquant vp vn vrefp vrefn ph2 ph2b latch q1 q2 q3 q4 nbias pbias vdda vddd vss quantizer
 
 * DWA in the loop, then the DAC drivers
-xdwa q1 q2 q3 q4 ph1 rst_n sel0 sel1 sel2 sel3 dwa_bridges
+xdwa ph1 rst_n q1 q2 q3 q4 sel0 sel1 sel2 sel3 dwa_bridges
 xdrive sel0 sel1 sel2 sel3 ph2dac
 + dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
 + dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3 vddd vss dac_driver

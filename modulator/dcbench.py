@@ -40,7 +40,7 @@ def deck_text(root, header, netlist, vid, seconds):
 .include {root}/cells/quantizer.spice
 .include {root}/cells/dwa_bridges.spice
 .include {root}/cells/modulator.spice
-.model dwa_vlog d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"]
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"] delay=0.5n
 .param vid={vid} amplitude=0 frequency=1e5
 .include {root}/benches/environment.spice
 .control

@@ -1,0 +1,64 @@
+* Two-phase non-overlapping clock generator with bottom-plate and DAC phases
+
+.subckt clock_phases clk ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db ph2dac latch vddd vss
+
+* clock input
+xin clk vss vss vddd vddd ck sky130_fd_sc_hd__clkbuf_1
+cw_ck ck vss 8f $ wire estimate
+
+* non-overlap delay, about 1 ns at tt and 0.5 ns at ff_cold
+xnd1 ck vss vss vddd vddd nd1 sky130_fd_sc_hd__dlygate4sd3_1
+xnd2 nd1 vss vss vddd vddd nd2 sky130_fd_sc_hd__dlygate4sd3_1
+xnd3 nd2 vss vss vddd vddd ckd sky130_fd_sc_hd__dlygate4sd3_1
+
+* ph2dac delay, 2.4 ns after ph2 at ss_cold, after the DWA selects have settled
+xdd1 ckd vss vss vddd vddd dd1 sky130_fd_sc_hd__dlygate4sd3_1
+xdd2 dd1 vss vss vddd vddd dd2 sky130_fd_sc_hd__dlygate4sd3_1
+xdd3 dd2 vss vss vddd vddd dd3 sky130_fd_sc_hd__dlygate4sd3_1
+xdd4 dd3 vss vss vddd vddd dd4 sky130_fd_sc_hd__dlygate4sd3_1
+xdd5 dd4 vss vss vddd vddd dd5 sky130_fd_sc_hd__dlygate4sd3_1
+xdd6 dd5 vss vss vddd vddd dd6 sky130_fd_sc_hd__dlygate4sd3_1
+xdd7 dd6 vss vss vddd vddd dd7 sky130_fd_sc_hd__dlygate4sd3_1
+xdd8 dd7 vss vss vddd vddd dd8 sky130_fd_sc_hd__dlygate4sd3_1
+xdd9 dd8 vss vss vddd vddd dd9 sky130_fd_sc_hd__dlygate4sd3_1
+xdd10 dd9 vss vss vddd vddd ckdac sky130_fd_sc_hd__dlygate4sd3_1
+
+* phase gating
+xg1 ck ckd vss vss vddd vddd ph1n sky130_fd_sc_hd__nand2_1
+xg2 ck ckd vss vss vddd vddd ph2a sky130_fd_sc_hd__nor2_1
+xg3 ck ckdac vss vss vddd vddd ph2daca sky130_fd_sc_hd__nor2_1
+
+* ph1 and ph1b
+* The kit netlists every finger as a device, so the drivers are sized to the real load
+* (about 0.16 pF of switch gates on ph2) rather than made larger, to keep the simulation short.
+xp1 ph1n vss vss vddd vddd ph1 sky130_fd_sc_hd__inv_12
+xp1b1 ph1n vss vss vddd vddd p1b1 sky130_fd_sc_hd__inv_2
+xp1b2 p1b1 vss vss vddd vddd ph1b sky130_fd_sc_hd__inv_12
+
+* ph2 and ph2b
+xp2b ph2a vss vss vddd vddd ph2b sky130_fd_sc_hd__inv_12
+xp2t1 ph2a vss vss vddd vddd p2t1 sky130_fd_sc_hd__inv_2
+xp2t2 p2t1 vss vss vddd vddd ph2 sky130_fd_sc_hd__inv_12
+
+* bottom-plate delay
+xd1 ph1n vss vss vddd vddd ph1dn sky130_fd_sc_hd__dlygate4sd1_1
+xd2 ph2a vss vss vddd vddd ph2da sky130_fd_sc_hd__dlygate4sd1_1
+
+* ph1d and ph1db
+xq1 ph1dn vss vss vddd vddd ph1d sky130_fd_sc_hd__inv_4
+xq1b1 ph1dn vss vss vddd vddd q1b1 sky130_fd_sc_hd__inv_2
+xq1b2 q1b1 vss vss vddd vddd ph1db sky130_fd_sc_hd__inv_4
+
+* ph2d and ph2db
+xq2b ph2da vss vss vddd vddd ph2db sky130_fd_sc_hd__inv_4
+xq2t1 ph2da vss vss vddd vddd q2t1 sky130_fd_sc_hd__inv_2
+xq2t2 q2t1 vss vss vddd vddd ph2d sky130_fd_sc_hd__inv_4
+
+* ph2dac
+xda1 ph2daca vss vss vddd vddd da1 sky130_fd_sc_hd__inv_2
+xda2 da1 vss vss vddd vddd ph2dac sky130_fd_sc_hd__inv_4
+
+* comparator latch clock
+xl1 ck vss vss vddd vddd latch sky130_fd_sc_hd__inv_4
+
+.ends
