@@ -2,10 +2,13 @@
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/dwa_bridges.spice
 .include $ROOT/cells/modulator.spice
+* KLU solves this netlist about a quarter faster than the default solver
+.options klu
+
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=0.5n
 
-* -1 dBFS of 0.8 V, one period over the 160 cycles after the start
-.param vid=0 amplitude=0.713 frequency=125k
+* -1 dBFS of 0.8 V, one period over the 64 cycles after the 16-cycle start
+.param vid=0 amplitude=0.713 frequency=312.5k
 .include $ROOT/benches/environment.spice
 
 .csparam supply_volts={vdd}
@@ -16,15 +19,15 @@ set wr_singlescale
 set wr_vecnames
 save q1 q2 q3 q4 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.ph2dac
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
-tran 0.1n 8.8u 0 0.5n
+tran 0.1n 4u 0 0.5n
 
 * supply and reference power after the 16-cycle start
-meas tran ivdda avg i(vvdda) from=0.8u to=8.8u
-meas tran ivddd avg i(vvddd) from=0.8u to=8.8u
-meas tran irefp avg i(vvrefp) from=0.8u to=8.8u
-meas tran irefn avg i(vvrefn) from=0.8u to=8.8u
-meas tran ivcm avg i(vvcm) from=0.8u to=8.8u
-meas tran ivcmi avg i(vvcmi) from=0.8u to=8.8u
+meas tran ivdda avg i(vvdda) from=0.8u to=4u
+meas tran ivddd avg i(vvddd) from=0.8u to=4u
+meas tran irefp avg i(vvrefp) from=0.8u to=4u
+meas tran irefn avg i(vvrefn) from=0.8u to=4u
+meas tran ivcm avg i(vvcm) from=0.8u to=4u
+meas tran ivcmi avg i(vvcmi) from=0.8u to=4u
 let supply = supply_volts*abs(ivdda)
 let references = 1.2*abs(irefp) + 0.4*abs(irefn) + 0.8*abs(ivcm) + 0.3*abs(ivcmi)
 let analog = (supply + references)*1e3

@@ -17,10 +17,10 @@ rvcmi vcmi_source vcmi 10
 iibias vdda ibias 10u
 ribias vdda ibias 1meg
 
-* input: 0 for two cycles, -0.2 V, then +0.53 V
-vinp vinp_source 0 pwl(0 0.8 55n 0.8 55.2n 0.7 130n 0.7 130.2n 1.065)
+* input: 0, -0.2 V for the second cycle's sample, 0, then +0.53 V for the fourth
+vinp vinp_source 0 pwl(0 0.8 55n 0.8 55.2n 0.7 80n 0.7 80.2n 0.8 130n 0.8 130.2n 1.065)
 rinp vinp_source vinp 50
-vinn vinn_source 0 pwl(0 0.8 55n 0.8 55.2n 0.9 130n 0.9 130.2n 0.535)
+vinn vinn_source 0 pwl(0 0.8 55n 0.8 55.2n 0.9 80n 0.9 80.2n 0.8 130n 0.8 130.2n 0.535)
 rinn vinn_source vinn 50
 
 * selects for code 0: two units high, two low
@@ -45,6 +45,8 @@ xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
 + vcm vcmi vp vn nbias ncas pbias pcas vdda 0 adder
 
 .csparam half_supply={vdd/2}
+* 0.1% of a 0.53 V step is below the default tolerance
+.option reltol=1e-4
 
 .control
 set num_threads=1
@@ -52,7 +54,7 @@ save x1p x1n ph2dac
 tran 0.02n 200n 0 0.05n
 let x1 = v(x1p) - v(x1n)
 meas tran edge when v(ph2dac)=$&half_supply rise=4
-meas tran before find x1 at=125n
+meas tran before find x1 at=175n
 meas tran final find x1 at=199.5n
 let band = 0.001*abs(final - before)
 let error = abs(x1 - final)

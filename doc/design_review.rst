@@ -96,7 +96,8 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - ``dc_third_corners`` row (0.3 V at ss_hot and ff_cold, -0.3 V at ss_cold).
+     - Still open: the rows are not in CI for CPU time (a third wave of 25-minute runs), and the case
+       stands in ``signoff/pending`` as ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
 resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, the shared input and DAC

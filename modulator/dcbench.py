@@ -37,6 +37,7 @@ def deck_text(root, header, netlist, vid, seconds):
     return f"""* modulator DC test, vid = {vid} V
 .include {header}
 .include {netlist}
+.options klu
 .include {root}/cells/quantizer.spice
 .include {root}/cells/dwa_bridges.spice
 .include {root}/cells/modulator.spice
