@@ -12,16 +12,32 @@ xrf ibias ncas vss sky130_fd_pr__res_high_po_0p35 l=40
 xcnc ncas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * PMOS cascode gate, replica of a source at 0.25 V drop
-xrp vdda psrc vss sky130_fd_pr__res_high_po_0p35 l=24
-xmpcd psrc pcas pcas vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpcsc pcas ncas pcs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcs pcs nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 40 uA, four times the reference, so pcas slews its 5 pF of cascode gates within a few cycles
+xrp vdda psrc vss sky130_fd_pr__res_high_po_0p35 l=6
+xmpcd psrc pcas pcas vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=11.6 pd=68.3 ps=85.4
+xmpcsc pcas ncas pcs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.3 ps=34.6
+xmpcs pcs nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
-* PMOS reference, cascoded like the OTA sources
+* PMOS reference, cascoded like the OTA sources, at 40 uA for the same reason
 * Its sink has no cascode because pbias sits near 0.26 V at ss_cold.
-xmp pdrn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpc pbias pcas pdrn vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmps pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp pdrn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xmpc pbias pcas pdrn vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=11.6 pd=68.3 ps=85.4
+xmps pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+* start-up kick on nbias
+* The bench's 10 uA alone needs about 20 cycles to charge the 15 pF of sink gates, so a follower
+* helps until nbias passes about 0.4 V, where the weak detector flips and turns it off.
+xmkdp kickn nbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkdn kickn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkn vdda kickn nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up kick on pbias
+* The same for the PMOS gates: pulled down until pbias is about 0.6 V under vdda.
+xmkpp kickp0 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkpn kickp0 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkip kickp kickp0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkin kickp kickp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkp pbias kickp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decoupling, PMOS gates to vdda
 xcpb pbias vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15

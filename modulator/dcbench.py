@@ -23,6 +23,8 @@ CODE_OFFSET = 45e-9
 # end of phase 1, where every OTA holds its output
 SETTLE_OFFSET = 24e-9
 SETTLE_TOLERANCE = 0.01
+# DAC timing is judged once the supplies are up and the DWA is out of reset (130 ns)
+TIMING_START = 150e-9
 
 STATE_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.vp", "xdut.vn",
                "xdut.nbias", "xdut.pbias", "xdut.ncas", "xdut.pcas"]
@@ -72,8 +74,11 @@ def figures(table, vid, vdd):
     biases = [at_instants(f"xdut.{name}") for name in ("nbias", "pbias", "ncas", "pcas")]
     startup = measure.settled_cycle(np.column_stack(common_modes + biases), SETTLE_TOLERANCE)
 
-    changes = measure.changes_while_high(time, table["v(xdut.ph2dac)"],
-                                         [table[f"v({node})"] for node in SELECT_NODES], threshold)
+    late = time >= TIMING_START
+    def after_reset(node):
+        return table[f"v({node})"][late]
+    changes = measure.changes_while_high(time[late], after_reset("xdut.ph2dac"),
+                                         [after_reset(node) for node in SELECT_NODES], threshold)
     # a switch conducts once its gate is a threshold voltage past the rail
     def nmos_on(gate):
         return gate > 0.4
@@ -81,10 +86,10 @@ def figures(table, vid, vdd):
         return gate < vdd - 0.4
     overlaps = 0
     for unit in range(4):
-        overlaps += measure.overlap_count(time, table[f"v(xdut.dacpb{unit})"],
-                                          table[f"v(xdut.dacn{unit})"], pmos_on, nmos_on)
-        overlaps += measure.overlap_count(time, table[f"v(xdut.dacnb{unit})"],
-                                          table[f"v(xdut.dacp{unit})"], pmos_on, nmos_on)
+        overlaps += measure.overlap_count(time[late], after_reset(f"xdut.dacpb{unit}"),
+                                          after_reset(f"xdut.dacn{unit}"), pmos_on, nmos_on)
+        overlaps += measure.overlap_count(time[late], after_reset(f"xdut.dacnb{unit}"),
+                                          after_reset(f"xdut.dacp{unit}"), pmos_on, nmos_on)
     mean_volts = measure.code_volts(codes[START:START + COUNT]).mean()
     return {
         "error_pct": error,

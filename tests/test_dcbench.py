@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from modulator import dcbench
+from modulator.measure import MeasurementError
+
+VDD = 1.8
+PERIOD = dcbench.PERIOD
+
+
+def quiet_table(code=1, cycles=dcbench.CYCLES + 1, settle=3):
+    """A record of a loop that holds one code, its states settling after a few cycles."""
+    time = np.arange(0, cycles * PERIOD, 0.5e-9)
+    phase = time % PERIOD
+    table = {"time": time}
+    for level in range(4):
+        table[f"v(q{level + 1})"] = np.full(time.size, VDD if level < code + 2 else 0.0)
+    ph2dac = np.where(phase > 29.5e-9, VDD, 0.0)
+    table["v(xdut.ph2dac)"] = ph2dac
+    for unit in range(4):
+        selected = unit < code + 2
+        table[f"v(xdut.sel{unit})"] = np.full(time.size, VDD if selected else 0.0)
+        on_p = ph2dac if selected else np.zeros(time.size)
+        on_n = np.zeros(time.size) if selected else ph2dac
+        table[f"v(xdut.dacp{unit})"] = on_p
+        table[f"v(xdut.dacpb{unit})"] = VDD - on_p
+        table[f"v(xdut.dacn{unit})"] = on_n
+        table[f"v(xdut.dacnb{unit})"] = VDD - on_n
+    ramp = np.clip(time / (settle * PERIOD), 0, 1)
+    for name in ("x1p", "x1n", "x2p", "x2n", "vp", "vn"):
+        table[f"v(xdut.{name})"] = 0.8 * ramp
+    for name, level in (("nbias", 0.68), ("pbias", 0.51), ("ncas", 0.95), ("pcas", 0.82)):
+        table[f"v(xdut.{name})"] = level * ramp
+    return table
+
+
+def test_held_code_matches_its_level():
+    found = dcbench.figures(quiet_table(code=1), 0.4, VDD)
+    assert found["error_pct"] == pytest.approx(0.0)
+    assert found["mean_code_v"] == pytest.approx(0.4)
+    assert found["sel_change_in_ph2dac"] == 0
+    assert found["dac_overlap"] == 0
+
+
+def test_wrong_sign_is_a_large_error():
+    found = dcbench.figures(quiet_table(code=-1), 0.4, VDD)
+    assert found["error_pct"] == pytest.approx(100.0)
+
+
+def test_startup_counts_the_slow_settling():
+    assert dcbench.figures(quiet_table(settle=3), 0.4, VDD)["startup_cycles"] == 3
+    assert dcbench.figures(quiet_table(settle=20), 0.4, VDD)["startup_cycles"] == 20
+
+
+def test_select_moving_in_ph2dac_is_counted():
+    table = quiet_table()
+    time = table["time"]
+    late = (time > 40 * PERIOD + 35e-9) & (time < 40 * PERIOD + 40e-9)
+    table["v(xdut.sel3)"] = np.where(late, VDD, table["v(xdut.sel3)"])
+    assert dcbench.figures(table, 0.4, VDD)["sel_change_in_ph2dac"] == 1
+
+
+def test_both_references_on_is_counted_after_reset_only():
+    table = quiet_table()
+    time = table["time"]
+    for start in (1 * PERIOD, 50 * PERIOD):
+        span = (time > start + 35e-9) & (time < start + 36e-9)
+        table["v(xdut.dacn0)"] = np.where(span, VDD, table["v(xdut.dacn0)"])
+    assert dcbench.figures(table, 0.4, VDD)["dac_overlap"] == 1
+
+
+def test_short_record_fails():
+    table = quiet_table(cycles=100)
+    with pytest.raises(MeasurementError):
+        dcbench.figures(table, 0.4, VDD)
