@@ -12,17 +12,17 @@ xrf ibias ncas vss sky130_fd_pr__res_high_po_0p35 l=40
 xcnc ncas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * PMOS cascode gate, replica of a source at 0.25 V drop
-* 40 uA, four times the reference, so pcas slews its 5 pF of cascode gates within a few cycles
-xrp vdda psrc vss sky130_fd_pr__res_high_po_0p35 l=6
-xmpcd psrc pcas pcas vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=11.6 pd=68.3 ps=85.4
-xmpcsc pcas ncas pcs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.3 ps=34.6
-xmpcs pcs nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
+* 120 uA, twelve times the reference, so pcas slews its 15 pF of cascode gates within a few cycles
+xrp vdda psrc vss sky130_fd_pr__res_high_po_1p41 l=8
+xmpcd psrc pcas pcas vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=12 ad=27.8 as=30.2 pd=196.6 ps=213.6
+xmpcsc pcas ncas pcs vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=50.3 ps=66.9
+xmpcs pcs nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=18.85 pd=122.9 ps=133.2
 
-* PMOS reference, cascoded like the OTA sources, at 40 uA for the same reason
+* PMOS reference, cascoded like the OTA sources, at 120 uA for the same reason
 * Its sink has no cascode because pbias sits near 0.26 V at ss_cold.
-xmp pdrn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
-xmpc pbias pcas pdrn vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=11.6 pd=68.3 ps=85.4
-xmps pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xmp pdrn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=18.85 pd=122.9 ps=133.2
+xmpc pbias pcas pdrn vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=12 ad=27.8 as=30.2 pd=196.6 ps=213.6
+xmps pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=18.85 pd=122.9 ps=133.2
 
 * start-up kick on nbias
 * The bench's 10 uA alone needs about 20 cycles to charge the 15 pF of sink gates, so a follower

@@ -107,3 +107,23 @@ Testbench timing drift in the DWA bench
 d_cosim silently ran with no ports
    With sim_args naming the image without its .vvp suffix, Icarus could not open it and ngspice only
    warned and ran on (scratch dwa_cosim deck). Fix: the full file name in every deck.
+
+Whole modulator
+---------------
+
+Start-up of 40 cycles and a DC error of 4.7%
+   The first complete dc runs at tt gave startup_cycles = 40 and error_pct = 3.5% at 0.3 V and 4.7% at
+   0.4 V (signoff sim, dc, tt, both inputs); the codes stayed at 0 for the first 28 cycles. After the
+   cycle-40 start the mean code was within 0.5% of the input. The bias lines were slow: the bench's 10 uA
+   charges about 15 pF of folding-sink gates on nbias, and the 10 uA PMOS branches about 15 pF of source
+   and cascode gates on pbias and pcas, so pbias took 30 cycles to come down from the rail. Fix: the
+   pbias and pcas branches run at 120 uA, and two start-up kicks (a follower on nbias until it passes
+   about 0.5 V, a pull-down on pbias until it is 0.6 V under vdda) are turned off by weak detectors
+   once the bias is near its value, at every corner. A 1.1 us run of the dc deck (plain ngspice, tt and
+   ss_cold at 0.4 V) then settled every common mode and bias line within 10 mV by cycle 12.
+
+DAC timing counted during the supply ramp
+   The same runs counted one select change in ph2dac and six DAC overlaps, all at 76 to 78 ns, while
+   the supplies were still ramping and the thresholds taken from the final vdd did not apply. Fix: the
+   dc bench judges the DAC timing from 150 ns on, after the supplies and the DWA's reset release, which
+   gave 0 and 0 on the same waveforms.
