@@ -1,8 +1,9 @@
 CPU time by bench
 =================
 
-Each run is one ngspice process on one thread. The times below are wall-clock times of single runs of ``signoff sim`` on the 8-core development
-machine with other runs beside them, taken from the run folders' file times. A whole signoff run spreads its runs over every core.
+Each run is one ngspice process on one thread. The times below are wall-clock times of single runs on the 8-core development machine with other runs
+beside them, taken from the run folders' file times: ``signoff sim`` runs for the short benches, and
+the clean-clone ``signoff run`` for dc and power. A whole signoff run spreads its runs over every core.
 
 .. list-table::
    :header-rows: 1
@@ -42,21 +43,23 @@ machine with other runs beside them, taken from the run folders' file times. A w
    * - dc
      - command, 7.25 us transient of the whole modulator
      - 14 (4 corners and 2 inputs, 4 mismatch samples, plus and minus 0.3 V at tt)
-     - DC_TIME
+     - 32 to 42 min, eight at once
    * - power
      - deck, 4 us transient of the whole modulator
      - 1
-     - POWER_TIME
+     - 21 min
    * - dwa
      - command, Icarus
      - 1
      - under 1 s
 
-The plan allowed 10 minutes for one whole-modulator run of 144 cycles, and the dc run misses that. A
-500 ns piece of the dc deck at tt (plain ngspice) spent 140 s in the transient with 4075 accepted time
-points, against 64 s and 1620 points for the same circuit with the DWA and its bridges replaced by wires.
-Each XSPICE event at a clock or comparator edge makes ngspice take many short steps, so the co-simulated
-DWA, which the specification asks for in every transistor run, costs more than half of the run. KLU
-instead of the default solver saved about a quarter. The first generator of clock phases held 790 of the
-modulator's transistors in kit cells sized for 0.5 pF, and cutting it to 300 devices sized for the real
-0.16 pF was the other saving. The runs before these changes were stopped by signoff's 30-minute limit.
+The plan allowed 10 minutes for one whole-modulator run of 144 cycles, and the dc run misses that by a
+factor of three to four. With 14 dc runs, CI needs two waves of them on 8 cores, about 80 minutes in all,
+against the specification's aim of 30. A 500 ns piece of the dc deck at tt (plain ngspice) spent 140 s in
+the transient with 4075 accepted time points, against 64 s and 1620 points for the same circuit with the
+DWA and its bridges replaced by wires. Each XSPICE event at a clock or comparator edge makes ngspice take
+many short steps, so the co-simulated DWA, which the specification asks for in every transistor run,
+costs more than half of the run. KLU instead of the default solver saved about a quarter. The first
+generator of clock phases held 790 of the modulator's transistors in kit cells sized for 0.5 pF, and
+cutting it to 300 devices sized for the real 0.16 pF was the other saving. The runs before these changes
+were stopped by signoff's 30-minute limit.

@@ -90,4 +90,5 @@ Pins
 Results
 -------
 
-RESULTS_TABLE
+The measured figures, each with its limit, its worst corner and the run that made it, are in the
+results table of the README, so that they stand in one place.

@@ -96,7 +96,7 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - Still open: the rows are not in CI for CPU time (a third wave of 25-minute runs), and the case
+     - Still open: the rows are not in CI for CPU time (a third wave of runs of 35 to 40 minutes), and the case
        stands in ``signoff/pending`` as ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
