@@ -58,11 +58,16 @@ wrdata waves.txt {saved}
 """
 
 
+def table_codes(table, vdd):
+    """Quantizer code of each cycle in a table of waveforms."""
+    return measure.cycle_codes(table["time"], [table[f"v({node})"] for node in CODE_NODES],
+                               PERIOD, CODE_OFFSET, vdd / 2)
+
+
 def figures(table, vid, vdd):
     time = table["time"]
     threshold = vdd / 2
-    codes = measure.cycle_codes(time, [table[f"v({node})"] for node in CODE_NODES],
-                                PERIOD, CODE_OFFSET, threshold)
+    codes = table_codes(table, vdd)
     error = measure.dc_error_pct(codes, vid, START, COUNT)
 
     instants = measure.sample_instants(time, PERIOD, SETTLE_OFFSET)

@@ -6,19 +6,21 @@ from pathlib import Path
 import numpy as np
 
 from modulator import measure
-from modulator.dcbench import CODE_NODES, CODE_OFFSET, PERIOD, SELECT_NODES, START
+from modulator.dcbench import CODE_NODES, CODE_OFFSET, PERIOD, SELECT_NODES, START, table_codes
 from modulator.waves import read_table
 
 
-def figures(table, vdd):
+def codes_and_selects(table, vdd):
+    """Each cycle's code and DWA selects; the selects are read while ph2dac is high."""
     time = table["time"]
-    threshold = vdd / 2
-    codes = measure.cycle_codes(time, [table[f"v({node})"] for node in CODE_NODES],
-                                PERIOD, CODE_OFFSET, threshold)
-    # selects are read while ph2dac is high
     instants = measure.sample_instants(time, PERIOD, CODE_OFFSET)
-    selects = np.column_stack([np.interp(instants, time, table[f"v({node})"]) > threshold
+    selects = np.column_stack([np.interp(instants, time, table[f"v({node})"]) > vdd / 2
                                for node in SELECT_NODES])
+    return table_codes(table, vdd), selects
+
+
+def figures(table, vdd):
+    codes, selects = codes_and_selects(table, vdd)
     return {
         "codes_seen": measure.codes_seen(codes[START:]),
         "element_spread": measure.element_spread(selects[START:]),

@@ -13,9 +13,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from modulator import measure
-from modulator.dcbench import CODE_NODES, CODE_OFFSET, PERIOD, SELECT_NODES
+from modulator.dcbench import PERIOD
+from modulator.powerpost import codes_and_selects
 from modulator.waves import read_table
 
+SUPPLY = 1.8
 AMPLITUDE = 0.713
 FREQUENCY = 312.5e3
 
@@ -24,9 +26,7 @@ def main():
     folder = Path(sys.argv[1])
     table = read_table(folder / "power_waves.txt", ["time"])
     time = table["time"]
-    codes = measure.cycle_codes(time, [table[f"v({node})"] for node in CODE_NODES], PERIOD, CODE_OFFSET, 0.9)
-    instants = measure.sample_instants(time, PERIOD, CODE_OFFSET)
-    selects = np.column_stack([np.interp(instants, time, table[f"v({node})"]) > 0.9 for node in SELECT_NODES])
+    codes, selects = codes_and_selects(table, SUPPLY)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     cycles = np.arange(codes.size)
