@@ -43,7 +43,7 @@ cph2db ph2db 0 0.2p
 clatch latch 0 0.2p
 
 * DWA logic
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=0.5n
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=1n
 .include $ROOT/cells/dwa_bridges.spice
 xdwa ph1 rst_n q1 q2 q3 q4 sel0 sel1 sel2 sel3 dwa_bridges
 

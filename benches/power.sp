@@ -2,10 +2,9 @@
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/dwa_bridges.spice
 .include $ROOT/cells/modulator.spice
-* KLU solves this netlist about a quarter faster than the default solver
-.options klu
+.include $ROOT/benches/whole_options.spice
 
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=0.5n
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=1n
 
 * -1 dBFS of 0.8 V, one period over the 64 cycles after the 16-cycle start
 .param vid=0 amplitude=0.713 frequency=312.5k
@@ -17,9 +16,10 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save q1 q2 q3 q4 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.ph2dac
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
-tran 0.1n 4u 0 0.5n
+tran 0.1n 4u 0 1n
 
 * supply and reference power after the 16-cycle start
 meas tran ivdda avg i(vvdda) from=0.8u to=4u

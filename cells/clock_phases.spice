@@ -6,22 +6,19 @@
 xin clk vss vss vddd vddd ck sky130_fd_sc_hd__clkbuf_1
 cw_ck ck vss 8f $ wire estimate
 
-* non-overlap delay, about 1 ns at tt and 0.5 ns at ff_cold
-xnd1 ck vss vss vddd vddd nd1 sky130_fd_sc_hd__dlygate4sd3_1
-xnd2 nd1 vss vss vddd vddd nd2 sky130_fd_sc_hd__dlygate4sd3_1
-xnd3 nd2 vss vss vddd vddd ckd sky130_fd_sc_hd__dlygate4sd3_1
+* non-overlap delay, 0.8 ns at tt and 0.55 ns at ff_cold
+* Each delay is an RC stage between two inverters, which switches twice a cycle. A chain of
+* delay cells costs the whole-modulator run a burst of short time steps at every stage.
+xnd1 ck vss vss vddd vddd ndi sky130_fd_sc_hd__inv_1
+xrnd ndi ndr vss sky130_fd_pr__res_high_po_0p35 l=14 $ 15 kohm
+xcnd ndr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
+xnd2 ndr vss vss vddd vddd ckd sky130_fd_sc_hd__inv_1
 
-* ph2dac delay, 2.4 ns after ph2 at ss_cold, after the DWA selects have settled
-xdd1 ckd vss vss vddd vddd dd1 sky130_fd_sc_hd__dlygate4sd3_1
-xdd2 dd1 vss vss vddd vddd dd2 sky130_fd_sc_hd__dlygate4sd3_1
-xdd3 dd2 vss vss vddd vddd dd3 sky130_fd_sc_hd__dlygate4sd3_1
-xdd4 dd3 vss vss vddd vddd dd4 sky130_fd_sc_hd__dlygate4sd3_1
-xdd5 dd4 vss vss vddd vddd dd5 sky130_fd_sc_hd__dlygate4sd3_1
-xdd6 dd5 vss vss vddd vddd dd6 sky130_fd_sc_hd__dlygate4sd3_1
-xdd7 dd6 vss vss vddd vddd dd7 sky130_fd_sc_hd__dlygate4sd3_1
-xdd8 dd7 vss vss vddd vddd dd8 sky130_fd_sc_hd__dlygate4sd3_1
-xdd9 dd8 vss vss vddd vddd dd9 sky130_fd_sc_hd__dlygate4sd3_1
-xdd10 dd9 vss vss vddd vddd ckdac sky130_fd_sc_hd__dlygate4sd3_1
+* ph2dac delay, 2.3 ns after ph2 at ss_cold, once the DWA selects have settled
+xdd1 ckd vss vss vddd vddd ddi sky130_fd_sc_hd__inv_1
+xrdd ddi ddr vss sky130_fd_pr__res_high_po_0p35 l=40 $ 44 kohm
+xcdd ddr vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 66 fF
+xdd2 ddr vss vss vddd vddd ckdac sky130_fd_sc_hd__inv_1
 
 * phase gating
 xg1 ck ckd vss vss vddd vddd ph1n sky130_fd_sc_hd__nand2_1

@@ -1,7 +1,7 @@
 """DC test of the whole modulator on transistors, run by signoff as a command bench.
 
 It writes one deck around the corner's header and netlist, runs ngspice and prints
-error_pct, startup_cycles, sel_change_in_ph2dac and dac_overlap.
+error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap.
 """
 
 import os
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from modulator import measure
+from modulator.simlog import check_cosim
 from modulator.waves import read_table
 
 PERIOD = 50e-9
@@ -39,19 +40,20 @@ def deck_text(root, header, netlist, vid, seconds):
     return f"""* modulator DC test, vid = {vid} V
 .include {header}
 .include {netlist}
-.options klu
+.include {root}/benches/whole_options.spice
 .include {root}/cells/quantizer.spice
 .include {root}/cells/dwa_bridges.spice
 .include {root}/cells/modulator.spice
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"] delay=0.5n
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"] delay=1n
 .param vid={vid} amplitude=0 frequency=1e5
 .include {root}/benches/environment.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save {saved}
-tran 0.1n {seconds} 0 0.5n
+tran 0.1n {seconds} 0 1n
 wrdata waves.txt {saved}
 .endc
 .end
@@ -82,8 +84,9 @@ def figures(table, vid, vdd):
     late = time >= TIMING_START
     def after_reset(node):
         return table[f"v({node})"][late]
-    changes = measure.changes_while_high(time[late], after_reset("xdut.ph2dac"),
-                                         [after_reset(node) for node in SELECT_NODES], threshold)
+    selects = [after_reset(node) for node in SELECT_NODES]
+    changes = measure.changes_while_high(time[late], after_reset("xdut.ph2dac"), selects, threshold)
+    margin = measure.least_lead(time[late], after_reset("xdut.ph2dac"), selects, threshold, PERIOD)
     # a switch conducts once its gate is a threshold voltage past the rail
     def nmos_on(gate):
         return gate > 0.4
@@ -101,6 +104,7 @@ def figures(table, vid, vdd):
         "mean_code_v": mean_volts,
         "startup_cycles": startup,
         "sel_change_in_ph2dac": changes,
+        "sel_margin_ns": margin * 1e9,
         "dac_overlap": overlaps,
     }
 
@@ -117,6 +121,7 @@ def main():
                             stdout=open(work / "dc.log", "w"), stderr=subprocess.STDOUT)
     if result.returncode != 0:
         sys.exit(f"ngspice failed with exit code {result.returncode}, see {work / 'dc.log'}")
+    check_cosim(work / "dc.log")
     table = read_table(work / "waves.txt", ["time"])
     for name, value in figures(table, vid, vdd).items():
         print(f"{name} = {value:.6g}")

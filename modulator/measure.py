@@ -99,6 +99,31 @@ def changes_while_high(time, gate, signals, threshold):
     return count
 
 
+def least_lead(time, gate, signals, threshold, window):
+    """Least time from a signal's last crossing to the rising edge of the gate's high span.
+
+    Crossings from window before the edge to the end of the span count, so a crossing inside
+    the span gives a negative lead. At least one crossing must occur.
+    """
+    time, (gate, *signals) = _checked(time, gate, *signals)
+    crossings = []
+    for signal in signals:
+        level = signal > threshold
+        crossings.extend(np.nonzero(level[1:] != level[:-1])[0] + 1)
+    crossings = np.sort(time[np.array(crossings, dtype=int)])
+    leads = []
+    for start, end in _high_spans(time, gate, threshold):
+        if start == 0:
+            continue
+        rise, fall = time[start], time[min(end, time.size - 1)]
+        near = crossings[(crossings > rise - window) & (crossings <= fall)]
+        if near.size:
+            leads.append(rise - near[-1])
+    if not leads:
+        raise MeasurementError("no signal crossed near any rising edge of the gate")
+    return float(min(leads))
+
+
 def overlap_count(time, first, second, first_on, second_on):
     """Spans in which both are on; each *_on maps a signal to a bool array."""
     time, (first, second) = _checked(time, first, second)

@@ -7,6 +7,7 @@ import numpy as np
 
 from modulator import measure
 from modulator.dcbench import CODE_NODES, CODE_OFFSET, PERIOD, SELECT_NODES, START, table_codes
+from modulator.simlog import check_cosim
 from modulator.waves import read_table
 
 
@@ -29,6 +30,7 @@ def figures(table, vdd):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
+    check_cosim(work / "run.log")
     required = ["time"] + [f"v({node})" for node in CODE_NODES + SELECT_NODES]
     table = read_table(work / "power_waves.txt", required)
     for name, value in figures(table, float(os.environ["SIGNOFF_VDD"])).items():

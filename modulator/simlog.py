@@ -1,0 +1,28 @@
+"""Simulator logs that hold a run whose logic did not keep step with the circuit."""
+
+from pathlib import Path
+
+from modulator.measure import MeasurementError
+
+# Icarus prints the first line when it cannot load the image, and ngspice then runs on with a
+# d_cosim instance of no ports and prints the second, so the selects stay at the bridge's reset value.
+# The last two mean that ngspice went back to a time that the logic had already passed.
+COSIM_FAILURES = (
+    "Unable to open input file",
+    "mismatched XSPICE/co-simulator",
+    "time reversal",
+    "XSPICE time is behind vtime",
+)
+
+
+def check_cosim(path):
+    """Raise if the log is missing or shows that the co-simulated logic did not keep step."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not text.strip():
+        raise MeasurementError(f"{path} is empty")
+    for line in text.splitlines():
+        if any(marker in line for marker in COSIM_FAILURES):
+            raise MeasurementError(f"{path}: {line.strip()}")
