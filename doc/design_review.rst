@@ -76,7 +76,8 @@ stands in ``signoff/pending``.
      - The plan counted eight long runs where CI has about 15, at 8 to 13 minutes each.
      - major
      - At most 10 minutes a long run, and a CPU table by bench.
-     - The first ss_cold ``dc`` run was timed, and ``doc/cpu.rst`` keeps the table.
+     - The first ss_cold ``dc`` run was timed, and ``doc/cpu.rst`` keeps the table. A long run still
+       takes 13 to 15 minutes with eight at once (R14, R19).
    * - R10
      - The first ph1 edge comes before the first decision, so a pointer released from reset takes
        ptr + count(X), and the bridges' default levels misdrive the cells.
@@ -96,7 +97,7 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - Still open: the rows are not in CI for CPU time (a third wave of runs of 35 to 40 minutes), and the case
+     - Still open: the rows are not in CI for CPU time (three more runs of 13 to 15 minutes), and the case
        stands in ``signoff/pending`` as ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
@@ -104,3 +105,64 @@ resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, t
 capacitors, kT/C at -78 to -81 dBc, the swings at -1 dBFS (x1 0.38 V and x2 0.46 V differential), the
 folding-node pole, the power total, DAC mismatch below -90 dBc with DWA, overload recovery within two cycles,
 and the DC test's ideal error below 0.74%.
+
+Review of the first landed circuit
+----------------------------------
+
+The whole modulator as first landed was reviewed by a reader who had no part in its design, who read the
+cells, benches, configuration and records and ran short decks. Its findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The settling bench takes its final value at 199.5 ns, inside the phase that it times, so a 10 ns
+       time constant is reported as 19 ns. With the phase stretched, ss_hot needs 22.2 ns.
+     - blocker
+     - Take the final value from a phase 2 stretched until x1 rests, and time from the ph2dac edge.
+     - Not built yet. The ``integrator1_settling`` figure stays as the old bench gives it, and
+       ``signoff/pending`` lists the bench.
+   * - R14
+     - Any XSPICE device cuts trtol to 1 for the whole circuit, and with a 0.5 ns step one dc run took
+       32 to 47 minutes.
+     - major
+     - ``set xtrtol=7``, a 1 ns maximum step and bypass in the whole-modulator decks, and RC delays in
+       place of the delay-cell chains of the clock generator.
+     - dc at tt and plus and minus 0.3 V before and after: 0.39% and 0.78% error, start-up 12 and 12 to
+       13 cycles, no select change in ph2dac and no DAC overlap. ``doc/failures.rst`` has the runs.
+   * - R15
+     - Ratios sized on w times l alone put the resonator 10% high and a2/e 2.8% high, which takes the
+       overload margin under 5%.
+     - major
+     - Size every ratio with the kit's formula or build it from one unit.
+     - Not built yet. ``signoff/pending`` lists it.
+   * - R16
+     - The select-timing rows are read at plus and minus 0.4 V, where the code hardly moves.
+     - major
+     - Select timing from the plus and minus 0.3 V runs and the -1 dBFS run.
+     - The ``dac_select_margin`` rows print the least time from a select's last change to ph2dac at
+       every corner at plus and minus 0.4 V and at tt at plus and minus 0.3 V. The corners at 0.3 V
+       and the power run are not rows yet, and at ss_cold a late comparator flip comes within 0.6 ns.
+   * - R17
+     - ph2dac falls 0.4 ns before ph2 at ss_cold, so the DAC switches' charge reaches the integration
+       capacitor.
+     - minor
+     - ph2dac falls after ph2 and before ph1d rises.
+     - Not built yet. ``signoff/pending`` lists it.
+   * - R18
+     - The README, the pending list and the CPU table gave different CI times and a cause that a probe
+       contradicted.
+     - minor
+     - One figure from the run that made it, with the measured cause.
+     - ``doc/cpu.rst`` gives the clean-clone run's time and the cause measured on pieces of the dc deck.
+   * - R19
+     - 14 long runs of 32 to 42 minutes need over four hours on a two-core machine.
+     - blocker
+     - R14, and a budget of 200 CPU-minutes and 30 minutes on eight cores for ``make check``.
+     - The CPU table in ``doc/cpu.rst`` from the clean-clone run.

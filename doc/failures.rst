@@ -100,6 +100,60 @@ Whole-modulator run over 30 minutes
    non-overlap still 0.53 ns or more at every corner and edges 0.38 ns at tt and 0.61 ns at ss_cold. The
    default reltol of 1e-3 replaced 1e-4 everywhere but the settling deck.
 
+Whole-modulator run of 47 minutes
+   One 144-cycle dc run at tt and 0.3 V took 47 minutes with other runs beside it (signoff sim, dc,
+   tt, plus and minus 0.3 V). The cost was measured on 1 us pieces of the same deck (scratch, tt). The
+   co-simulation's XSPICE devices cut trtol from 7 to 1 for the whole circuit, and the 0.5 ns maximum
+   step did the rest: 11653 time points and 48878 Newton iterations a microsecond, 388 s. Every
+   iteration evaluates about 1000 transistors, and the digital edges set the count of iterations: the
+   clock generator, the DWA and the DAC drivers alone, with ideal loads, took as many iterations as the
+   whole modulator, and the ten delay cells of the ph2dac chain were 27% of them. Fix: ``set xtrtol=7``,
+   a 1 ns maximum step, bypass, and the delay chains of the clock generator replaced by one RC stage
+   each (kit res_high_po and MIM capacitor between two inverters). A piece then takes 13941 iterations,
+   and a whole run 13 to 15 minutes with eight runs at once (signoff sim, dc, tt, ss_hot, ss_cold).
+   At tt and plus and minus 0.3 V the error moved from 0.39% to 0.78% (one code in 128), start-up from
+   12 cycles at both inputs to 12 and 13, and the DAC timing stayed at 0 and 0.
+
+Co-simulated logic ran ahead of the circuit
+   With a 2 ns maximum step, the power run was voided by "Error: time reversal (5.3402e-08->5.336900924e-08)
+   in Icarus Shim VPI!" (signoff sim, power, tt), and the same line stood once in every scratch dc run
+   with a step over 0.5 ns. When the logic's output changes more than its delay before the end of a
+   step, d_cosim cuts the step short. ngspice can still reject the shorter step, and Icarus, which has
+   run on to its end, cannot go back. Here it happened as q rose with the supply through the bridge
+   threshold at 53 ns. Fix: the d_cosim delay is 1 ns, inside the 1.5 ns budget of the logic's path at the
+   slow corner, and no deck takes a step longer than that, so a step is never cut for the logic.
+   The dc bench fails on the message, as signoff does for a deck.
+
+reltol of 2e-3 delayed comparator decisions
+   With reltol at 2e-3 the dc run at tt and +0.3 V counted six select changes in ph2dac, the comparators
+   deciding up to 4 ns late (scratch, tt, both inputs). With the default 1e-3 and every other setting
+   the same, the decisions all came within 0.5 ns of each other. Fix: reltol stays at 1e-3.
+
+dc bench ran without the DWA
+   A dc run started before ``make rtl`` gave figures from a loop whose DWA had no ports. Icarus printed
+   "Unable to open input file" and ngspice ran on (signoff sim, dc, tt). Fix: the dc bench and the power
+   post-processor fail when the log holds that line, the port-count warning or a time reversal.
+
+Comparator output flips early in phase 2 at ss_cold
+   At ss_cold a comparator output changed about 0.3 ns after ph2 rose, long after its decision, in one to
+   three cycles of 128 (signoff sim, dc, ss_cold, plus and minus 0.4 V, and scratch runs at +0.3 V). In
+   one cycle vp - vn was 0.231 V at the latch edge, the code was +1, and q4 rose at 28.9 ns to give +2.
+   The DWA then moved the selects, and at +0.3 V with the older timing one select changed 0.36 ns after
+   ph2dac rose. The flips came with several solver settings and never at tt. The cause is not found yet.
+   A suspect is the join switch of the preamplifier, which opens up to 1.5 ns after ph2 rises at
+   ss_cold while the equalizer closes and the adder's reset step arrives through the coupling
+   capacitors, all with the StrongARM latch still evaluating. Not fixed. It stands in signoff/pending,
+   and the select margin rows show how close it comes to ph2dac.
+
+Select margin of 0.1 ns at ff_cold
+   The clean-clone signoff run gave dac_select_margin 0.10 ns at ff_cold and +0.4 V, in the fourth cycle,
+   and 0.42 ns at -0.4 V, against the row's 0.5 ns. No select changed inside ph2dac. The RC delay puts
+   ph2dac 1.1 ns after ph2 at ff_cold and 2.3 ns after it at ss_cold, a wider spread than the delay
+   chain it replaced, while the selects, behind the logic's fixed 1 ns, arrive 27.2 to 28.0 ns into the
+   cycle at every corner. A version that took the RC delay from the clock instead of the non-overlap
+   delay moved ph2dac 0.4 ns later at every corner, ss_cold included, and took the non-overlap at ff_cold
+   to 0.48 ns (signoff sim, clocks). Not fixed. It stands in signoff/pending.
+
 Testbench timing drift in the DWA bench
    dwa_tb reported 2133 failures. Its cycle was 49.5 ns, so the code drifted against the clock. Fix: a
    50 ns cycle (make dwa-bench).
