@@ -1,65 +1,111 @@
 CPU time by bench
 =================
 
-Each run is one ngspice process on one thread. The times below are wall-clock times of single runs on the 8-core development machine with other runs
-beside them, taken from the run folders' file times: ``signoff sim`` runs for the short benches, and
-the clean-clone ``signoff run`` for dc and power. A whole signoff run spreads its runs over every core.
+Every run is one ngspice or Icarus process on one thread, so a run's CPU time is the span of the files
+in its run folder. The table below comes from the clean-clone run of ``.ci/run`` on commit 3812a97, with
+an empty HOME on the 8-core development machine, and was printed by
+``python3 doc/cpu_table.py build/signoff/modulator/spec``. That run's ``make check`` took 22.2 minutes of
+wall time and 153 CPU-minutes by ``time``, against a budget of 30 minutes on eight cores and 200
+CPU-minutes in all. Eight runs share the machine for most of it, and each long run is slower for that.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Kind
-     - Runs in a signoff run
-     - Time a run
-   * - switch
-     - deck, 30 ns transient
-     - 2 (ss_cold, ss_hot)
-     - 3 to 4 s
-   * - loop1, loop2, loop_adder
-     - deck, operating point and AC
-     - 4 each
-     - 4 to 8 s
-   * - ota_op
-     - deck, operating point
-     - 1
-     - 2 s
-   * - clocks
-     - deck, 200 ns transient
-     - 4
-     - 48 to 52 s
-   * - quantizer
-     - deck, 12.9 us transient of the quantizer alone
-     - 4
-     - 90 to 99 s
-   * - settling
-     - deck, 200 ns transient of integrator 1 with its loads
-     - 2 (ss_hot, ss_cold)
-     - 102 to 124 s
-   * - dwa_cosim
-     - deck, 1 us transient of the clocks, the DWA through d_cosim and the drivers
-     - 1
-     - 132 s
+     - Runs
+     - Seconds a run
+     - CPU-minutes
    * - dc
      - command, 7.25 us transient of the whole modulator
      - 14 (4 corners and 2 inputs, 4 mismatch samples, plus and minus 0.3 V at tt)
-     - 32 to 42 min, eight at once
+     - 489 to 681
+     - 132.9
+   * - quantizer
+     - deck, 12.9 us transient of the quantizer alone
+     - 4
+     - 121 to 127
+     - 8.2
    * - power
      - deck, 4 us transient of the whole modulator
      - 1
-     - 21 min
-   * - dwa
-     - command, Icarus
+     - 276
+     - 4.6
+   * - settling
+     - deck, 200 ns transient of integrator 1 with its loads
+     - 2
+     - 119 to 126
+     - 4.1
+   * - clocks
+     - deck, 200 ns transient
+     - 4
+     - 22 to 29
+     - 1.8
+   * - dwa_cosim
+     - deck, 1 us transient of the clocks, the DWA through d_cosim and the drivers
      - 1
-     - under 1 s
+     - 81
+     - 1.4
+   * - loop1, loop2, loop_adder
+     - decks, operating point and AC
+     - 4 each
+     - 3 to 5
+     - 0.9
+   * - switch, ota_op, dwa
+     - decks and Icarus
+     - 4
+     - under 3
+     - 0.1
+   * - all
+     -
+     - 42
+     -
+     - 153.9
 
-The plan allowed 10 minutes for one whole-modulator run of 144 cycles, and the dc run misses that by a
-factor of three to four. With 14 dc runs, CI needs two waves of them on 8 cores, about 80 minutes in all,
-against the specification's aim of 30. A 500 ns piece of the dc deck at tt (plain ngspice) spent 140 s in
-the transient with 4075 accepted time points, against 64 s and 1620 points for the same circuit with the
-DWA and its bridges replaced by wires. Each XSPICE event at a clock or comparator edge makes ngspice take
-many short steps, so the co-simulated DWA, which the specification asks for in every transistor run,
-costs more than half of the run. KLU instead of the default solver saved about a quarter. The first
-generator of clock phases held 790 of the modulator's transistors in kit cells sized for 0.5 pF, and
-cutting it to 300 devices sized for the real 0.16 pF was the other saving. The runs before these changes
-were stopped by signoff's 30-minute limit.
+The planted faults rerun loop1 at every corner and the DWA bench, 6 s in all. Run times move with the
+load on the machine. The same circuit took 31 minutes of wall time and 180 CPU-minutes in the clean-clone
+run before this one (commit 9973330), when the two runs at plus and minus 0.3 V were queued behind the
+short benches and each long run took 9.7 to 16.5 minutes. Signoff starts the runs in the order of the
+rows, so the whole-modulator rows now come first among the project's rows.
+
+Where the time goes
+-------------------
+
+The cost was measured on 1 us pieces of the dc deck at tt and +0.3 V, as plain ngspice runs outside the
+project. The seconds depend on the load, so the table gives the solver's own counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Newton iterations
+   * - as first landed: trtol cut to 1 by the XSPICE devices, 0.5 ns maximum step
+     - 11653
+     - 48878
+   * - ``set xtrtol=7``, 1 ns maximum step
+     - 3155
+     - 18737
+   * - the same with bypass and a 2 ns step
+     - 2892
+     - 18444
+   * - the ten delay cells of ph2dac replaced by one RC stage
+     - 2474
+     - 14870
+   * - the non-overlap delay an RC stage too, 1 ns step, 1 ns logic delay (as built)
+     - 2695
+     - 13941
+
+Every iteration evaluates about 900 transistors, about 40% of them in kit standard cells, which the kit
+netlists finger by finger. The digital edges set the number of iterations: the clock generator, the DWA
+and the DAC drivers alone, with ideal loads, took as many iterations as the whole modulator. Each stage
+of a delay-cell chain added a burst of short steps at every clock edge, and the ph2dac chain alone was
+27% of those iterations. Bypass saved 13% of a whole run at tt with four runs at once. The settings that
+were tried and left out are in ``doc/failures.rst`` (reltol at 2e-3 delayed comparator decisions, and a
+step longer than the logic's delay let the co-simulated DWA run ahead). Gear integration took 51% more
+iterations, and trtol at 10 or a 2 ns step saved 3% to 5% of them.
+
+A whole dc run takes 8 to 11 minutes with eight runs at once, about 13,900 iterations a microsecond,
+which is still above the plan's 7 minutes. CI holds 15 long runs, so on eight cores it needs two waves
+of them. On a machine with two cores ``make check`` would take about 77 minutes, if its runs took as long
+as they did here.

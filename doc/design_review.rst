@@ -77,7 +77,7 @@ stands in ``signoff/pending``.
      - major
      - At most 10 minutes a long run, and a CPU table by bench.
      - The first ss_cold ``dc`` run was timed, and ``doc/cpu.rst`` keeps the table. A long run still
-       takes 13 to 15 minutes with eight at once (R14, R19).
+       takes 8 to 17 minutes with eight at once (R14, R19).
    * - R10
      - The first ph1 edge comes before the first decision, so a pointer released from reset takes
        ptr + count(X), and the bridges' default levels misdrive the cells.
@@ -97,7 +97,7 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - Still open: the rows are not in CI for CPU time (three more runs of 13 to 15 minutes), and the case
+     - Still open: the rows are not in CI for CPU time (three more runs of 8 to 17 minutes), and the case
        stands in ``signoff/pending`` as ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
@@ -165,4 +165,5 @@ cells, benches, configuration and records and ran short decks. Its findings cont
      - 14 long runs of 32 to 42 minutes need over four hours on a two-core machine.
      - blocker
      - R14, and a budget of 200 CPU-minutes and 30 minutes on eight cores for ``make check``.
-     - The CPU table in ``doc/cpu.rst`` from the clean-clone run.
+     - The CPU table in ``doc/cpu.rst``: the clean-clone run on commit 3812a97 took 22 minutes and 153
+       CPU-minutes.

@@ -110,7 +110,8 @@ Whole-modulator run of 47 minutes
    whole modulator, and the ten delay cells of the ph2dac chain were 27% of them. Fix: ``set xtrtol=7``,
    a 1 ns maximum step, bypass, and the delay chains of the clock generator replaced by one RC stage
    each (kit res_high_po and MIM capacitor between two inverters). A piece then takes 13941 iterations,
-   and a whole run 13 to 15 minutes with eight runs at once (signoff sim, dc, tt, ss_hot, ss_cold).
+   and a whole run 8 to 17 minutes with eight runs at once, as the machine's load goes (the two
+   clean-clone runs of ``.ci/run`` on commits 9973330 and 3812a97).
    At tt and plus and minus 0.3 V the error moved from 0.39% to 0.78% (one code in 128), start-up from
    12 cycles at both inputs to 12 and 13, and the DAC timing stayed at 0 and 0.
 

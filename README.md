@@ -49,10 +49,11 @@ from the published design are listed under "Changes from the published design" b
 ## Results
 
 Every figure below comes from one `signoff run signoff/modulator.toml` in a clean clone (commit
-4543dc9, through `.ci/run`, which ended SIGNOFF OPEN in 86 minutes), simulated on the schematic with estimated wire loads. None comes from an extracted layout,
-since integrator 1 is not drawn yet, and none from the Python model, which is not written yet. The
-table is signoff's own summary (`spec/table.md` of that run): the worst value over the corners that
-each row names, with the corner where it fell.
+3812a97, through `.ci/run`, which ended SIGNOFF OPEN after 22 minutes of `make check`), simulated on the
+schematic with estimated wire loads. None comes from an extracted layout, since integrator 1 is not drawn
+yet, and none from the Python model, which is not written yet. The table is signoff's own summary
+(`spec/table.md` of that run): the worst value over the corners that each row names, with the corner
+where it fell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,13 +64,13 @@ each row names, with the corner where it fell.
 | model SNDR at -2 dBFS | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 58.803 | dB | ff_cold | 58.803 | 63.932 | met on the schematic |
 | first OTA, differential loop in the integration phase | at least 60 | 95.009 | deg | ff_cold | 95.009 | 109.53 | met on the schematic |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 17.982 | ns | ss_hot | 16.587 | 17.982 | met on the schematic |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 18.278 | ns | ss_hot | 16.415 | 18.278 | met on the schematic |
 | mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.78125 | % | tt vid=-0.4 | 0.78125 | 0.78125 | met on the schematic |
 | the same at every corner | at most 2 | 0.78125 | % | tt vid=-0.4 | 0 | 0.78125 | met on the schematic |
-| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 1 | 6.9389e-15 | 0.78125 | met on the schematic |
+| the same DC test in four mismatch samples | at most 2 | 1.1719 | % | tt vid=0.4 sample 3 | 0.39062 | 1.1719 | met on the schematic |
 | model mean code minus transistor mean code, in % of full scale | at most 1.5 |  | % |  |  |  | not measured |
 | cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=-0.4 | 11 | 15 | met on the schematic |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.0662 | mW | tt | 3.0662 | 3.0662 | met on the schematic |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.0754 | mW | tt | 3.0754 | 3.0754 | met on the schematic |
 | ota1_cm_phase_margin | at least 45 | 83.232 | deg | ss_cold | 83.232 | 87.403 | met on the schematic |
 | ota2_phase_margin | at least 60 | 84.493 | deg | ss_cold | 84.493 | 107.84 | met on the schematic |
 | ota2_cm_phase_margin | at least 45 | 75.427 | deg | ff_cold | 75.427 | 84.497 | met on the schematic |
@@ -80,29 +81,32 @@ each row names, with the corner where it fell.
 | dwa_setup_slack | at least 0 |  | ns |  |  |  | not measured |
 | dwa_hold_slack | at least 0 |  | ns |  |  |  | not measured |
 | dwa_route_violations | at most 0 |  |  |  |  |  | not measured |
+| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.10273 | ns | ff_cold vid=0.4 | 0.10273 | 2.771 | missed on the schematic |
+| dac_select_margin_third | at least 0.5 | 1.3221 | ns | tt vid=0.3 | 1.3221 | 1.4764 | met on the schematic |
+| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
+| mean code minus the input, in % of full scale | at most 2 | 0.78125 | % | tt vid=-0.3 | 0.78125 | 0.78125 | met on the schematic |
+| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic |
+| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 1.0518 | 1.1883 | met on the schematic |
 | worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 3 | mV | tt | 1 | 3 | met on the schematic |
 | latch rising edge to q, worst comparator and input | at most 1.5 | 1.3807 | ns | ss_cold | 1.3807 | 1.3807 | met on the schematic |
-| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5351 | ns | ss_cold | 0.5351 | 0.8861 | met on the schematic |
+| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5364 | ns | ff_cold | 0.5364 | 1.5689 | met on the schematic |
 | least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 96.105 | mV | ss_cold | 96.105 | 96.105 | met on the schematic |
 | ota2_headroom | at least 50 | 90.47 | mV | ss_cold | 90.47 | 90.47 | met on the schematic |
 | adder_headroom | at least 50 | 93.732 | mV | ss_cold | 93.732 | 93.732 | met on the schematic |
 | the same with OTA1's output at +0.7 V differential | at least 50 | 57.062 | mV | ss_cold | 57.062 | 57.062 | met on the schematic |
-| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
-| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
-| mean code minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=-0.3 | 0.39062 | 0.39062 | met on the schematic |
-| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic |
-| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 | cycles whose selects at ph2dac differ from the expected rotation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | dwa_cosim_break_before_make | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The rows that are not met stand in `signoff/pending`: the model's rows (SNDR, stability, mismatch yield
-and the model's agreement with the transistors) and the DWA's OpenROAD flow are not built yet. The
+and the model's agreement with the transistors) and the DWA's OpenROAD flow are not built yet, and the
+select margin at ff_cold is 0.10 ns against 0.5 ns, though no select changes inside ph2dac at any corner. The
 design review and its coverage are in `doc/design_review.rst`, the design failures met so far in
 `doc/failures.rst`, the CPU time of each bench in `doc/cpu.rst` and the datasheet in
 `doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by `doc/plots/power_run.py`
-from the power run's waveforms, which needs matplotlib) shows the codes and the DWA's selects of the
+from the waveforms of that run's power bench, which needs matplotlib) shows the codes and the DWA's selects of the
 whole modulator at tt with a -1 dBFS sine.
 
 ![Codes and DWA selects of the power run](doc/plots/power_run.png)
