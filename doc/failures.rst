@@ -117,8 +117,8 @@ Whole-modulator run of 47 minutes
 
 Co-simulated logic ran ahead of the circuit
    With a 2 ns maximum step, the power run was voided by "Error: time reversal (5.3402e-08->5.336900924e-08)
-   in Icarus Shim VPI!" (signoff sim, power, tt), and the same line stood once in every scratch dc run
-   with a step over 0.5 ns. When the logic's output changes more than its delay before the end of a
+   in Icarus Shim VPI!" (signoff sim, power, tt), and the same line stood in most scratch dc runs whose
+   step exceeded the logic's 0.5 ns delay, always at 53 ns. When the logic's output changes more than its delay before the end of a
    step, d_cosim cuts the step short. ngspice can still reject the shorter step, and Icarus, which has
    run on to its end, cannot go back. Here it happened as q rose with the supply through the bridge
    threshold at 53 ns. Fix: the d_cosim delay is 1 ns, inside the 1.5 ns budget of the logic's path at the
@@ -139,8 +139,8 @@ Comparator output flips early in phase 2 at ss_cold
    At ss_cold a comparator output changed about 0.3 ns after ph2 rose, long after its decision, in one to
    three cycles of 128 (signoff sim, dc, ss_cold, plus and minus 0.4 V, and scratch runs at +0.3 V). In
    one cycle vp - vn was 0.231 V at the latch edge, the code was +1, and q4 rose at 28.9 ns to give +2.
-   The DWA then moved the selects, and at +0.3 V with the older timing one select changed 0.36 ns after
-   ph2dac rose. The flips came with several solver settings and never at tt. The cause is not found yet.
+   The DWA then moved the selects, and at +0.3 V, with the 2 ns step and 0.5 ns logic delay of an
+   earlier attempt, one select changed 0.36 ns after ph2dac rose. The flips came with several solver settings and never at tt. The cause is not found yet.
    A suspect is the join switch of the preamplifier, which opens up to 1.5 ns after ph2 rises at
    ss_cold while the equalizer closes and the adder's reset step arrives through the coupling
    capacitors, all with the StrongARM latch still evaluating. Not fixed. It stands in signoff/pending,
