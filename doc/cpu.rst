@@ -66,7 +66,9 @@ The planted faults rerun loop1 at every corner and the DWA bench, 6 s in all. Ru
 load on the machine. The same circuit took 31 minutes of wall time and 180 CPU-minutes in the clean-clone
 run before this one (commit 9973330), when the two runs at plus and minus 0.3 V were queued behind the
 short benches and each long run took 9.7 to 16.5 minutes. Signoff starts the runs in the order of the
-rows, so the whole-modulator rows now come first among the project's rows.
+rows, so the whole-modulator rows now come first among the project's rows. A later clean-clone run on commit
+a0f02b0, which changed only documents and comments, took 22.7 minutes and 157 CPU-minutes and gave the
+same results table.
 
 Where the time goes
 -------------------
