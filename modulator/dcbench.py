@@ -84,9 +84,10 @@ def figures(table, vid, vdd):
     late = time >= TIMING_START
     def after_reset(node):
         return table[f"v({node})"][late]
+    ph2dac = after_reset("xdut.ph2dac")
     selects = [after_reset(node) for node in SELECT_NODES]
-    changes = measure.changes_while_high(time[late], after_reset("xdut.ph2dac"), selects, threshold)
-    margin = measure.least_lead(time[late], after_reset("xdut.ph2dac"), selects, threshold, PERIOD)
+    changes = measure.changes_while_high(time[late], ph2dac, selects, threshold)
+    margin = measure.least_lead(time[late], ph2dac, selects, threshold, PERIOD)
     # a switch conducts once its gate is a threshold voltage past the rail
     def nmos_on(gate):
         return gate > 0.4
