@@ -10,11 +10,12 @@ all: rtl
 	signoff sim signoff/modulator.toml power --corner tt
 
 include mk/dwa.mk
+include mk/layout.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -23,7 +23,7 @@ vph2 ph2 0 {on2}
 vph2b ph2b 0 {on1}
 
 xbias ibias nbias ncas pbias pcas vdda vss bias
-xota gp gn x1p x1n cmfo nbias ncas pbias pcas vdda vss ota_integrator
+xota gp gn x1p x1n cmfo nbias ncas pbias pcas vdda vss ota1
 xcmfb x1p x1n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * differential break at the OTA gates (double injection)
@@ -36,9 +36,15 @@ iinjn 0 gn dc 0 ac {-iinj*dminj}
 vinjc cmfo cmfb dc 0 ac {vinj*cminj}
 iinjc 0 cmfo dc 0 ac {iinj*cminj}
 
-* integration capacitors, outp back to inn
-xcip sump x1n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcin sumn x1p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* integration capacitors, four units a side, outp back to inn
+xcip0 sump x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip1 sump x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip2 sump x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip3 sump x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin0 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin1 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin2 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin3 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * four 0.25 pF units a side on the summing node in ph2, bottom plates on the DAC references
 xstopp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,9 +68,9 @@ xdn1 botn1 ph1 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xdn2 botn2 ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn3 botn3 ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* resonator, 13 fF on the top plates, its bottom plate on vcm in ph2
-xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
-xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+* resonator, 13.4 fF on the top plates, its bottom plate on vcm in ph2
+xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44
+xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44
 xrcp botrp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrcn botrn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

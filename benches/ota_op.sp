@@ -22,7 +22,7 @@ bcm cmfb 0 v = v(nbias) + 100*((v(outp) + v(outn))/2 - v(vcm))
 .ends rest_loop
 
 * outputs at vcm
-xota1 in1p in1n o1p o1n cm1 nbias ncas pbias pcas vdda vss ota_integrator size=1
+xota1 in1p in1n o1p o1n cm1 nbias ncas pbias pcas vdda vss ota1
 xloop1 o1p o1n in1p in1n cm1 vcm vcmi nbias rest_loop
 
 xota2 in2p in2n o2p o2n cm2 nbias ncas pbias pcas vdda vss ota_integrator size=0.5
@@ -32,7 +32,7 @@ xotaa inap inan oap oan cma nbias ncas pbias pcas vdda vss ota_adder
 xloopa oap oan inap inan cma vcm vcmi nbias rest_loop
 
 * OTA1 at the largest swing that the loop needs at 1.62 V
-xotas insp insn osp osn cms nbias ncas pbias pcas vdda vss ota_integrator size=1
+xotas insp insn osp osn cms nbias ncas pbias pcas vdda vss ota1
 xloops osp osn insp insn cms vcm vcmi nbias rest_loop target={swing}
 
 * Vdsat replicas
@@ -62,7 +62,7 @@ eb br 0 b 0 1
 xrep dr gr sr br sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={0.145*w} as={0.145*w} pd={w} ps={w}
 .ends vdsat_pfet_lvt
 
-* Sizes follow ota_integrator.
+* Sizes follow ota1 and ota_integrator.
 .subckt integrator_margins inp inn outp outn cmfb tail0 tail foldp foldn topp topn
 + nbias ncas pbias pcas vdda vss size=1
 xt tail0 pbias vdda vdda vdsat_pfet w={320*size} l=2 nf=16

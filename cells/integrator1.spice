@@ -7,12 +7,18 @@
 
 * OTA and common-mode loop
 * Each side's output is the OTA output that feeds back to its own summing node, so the stage is non-inverting.
-xota sump sumn x1n x1p cmfb nbias ncas pbias pcas vdda vss ota_integrator
+xota sump sumn x1n x1p cmfb nbias ncas pbias pcas vdda vss ota1
 xcmfb x1p x1n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
-* integration capacitors, 1 pF = four units, so the input gain is 1
-xcip sump x1p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcin sumn x1n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* integration capacitors, four units a side, so the input gain is exactly 1
+xcip0 sump x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip1 sump x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip2 sump x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcip3 sump x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin0 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin1 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcin3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * shared top plates of each side's units
 * 2 um each: 1 pF to vcmi or to the summing node within 0.3 ns
@@ -63,10 +69,11 @@ xsrnn1 botn1 dacp1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsrnn2 botn2 dacp2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrnn3 botn3 dacp3 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* resonator, g = 13 fF / 1 pF
+* resonator, g = 0.013 of the four units
+* 2 fF/um2 times (w + 0.15)(l + 0.15): 13.42 fF against 1030.6 fF, g = 0.01302
 * x2 is crossed onto the units' top plates, so g x2 is subtracted
-xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
-xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44
+xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44
 xsrsp x2n botrp ph1d vdda vss switch_boot wmain=0.42
 xsrsn x2p botrn ph1d vdda vss switch_boot wmain=0.42
 * vcm switches are lvt transmission gates, because a single device is too slow at ss_cold

@@ -1,4 +1,4 @@
-* Folded-cascode OTA with PMOS inputs, fully differential
+* Folded-cascode OTA with PMOS inputs, fully differential, for integrator 2 (size 0.5)
 .subckt ota_integrator inp inn outp outn cmfb nbias ncas pbias pcas vdda vss size=1
 
 * tail, 320 uA

@@ -31,7 +31,8 @@ from the published design are listed under "Changes from the published design" b
 | Block | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | cascode mirror from the bench's 10 uA to every tail, sink and cascode gate |
-| ota_integrator | cells/ota_integrator.spice | PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail; integrator 2 uses it at half size |
+| ota1 | cells/ota1.spice | integrator 1's PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail, drawn as its own cell |
+| ota_integrator | cells/ota_integrator.spice | the same OTA with a size parameter, used by integrator 2 at half size |
 | ota_adder | cells/ota_adder.spice | smaller folded cascode for the adder |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback with its own refresh reference |
 | switch_boot | cells/switch_boot.spice | bootstrapped NMOS switch for every node that carries the signal |
