@@ -4,7 +4,10 @@
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+* three normal cycles, then the fourth cycle's phase 2 held to the end of the run, so x1 comes to rest
+* and the final value is its own, not one taken inside the window being timed
+vclk clk_source 0 pwl(0 0 0.2n {vdd} 25n {vdd} 25.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0
++ 100n 0 100.2n {vdd} 125n {vdd} 125.2n 0 150n 0 150.2n {vdd} 175n {vdd} 175.2n 0)
 rclk clk_source clk 50
 vvrefp vrefp_source 0 1.2
 rvrefp vrefp_source vrefp 10
@@ -51,16 +54,21 @@ xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
 .control
 set num_threads=1
 save x1p x1n ph2dac
-tran 0.02n 200n 0 0.05n
+tran 0.02n 300n 0 0.05n
 let x1 = v(x1p) - v(x1n)
 meas tran edge when v(ph2dac)=$&half_supply rise=4
 meas tran before find x1 at=175n
-meas tran final find x1 at=199.5n
+meas tran final find x1 at=299.5n
+meas tran at_200 find x1 at=200n
+meas tran at_300 find x1 at=300n
 let band = 0.001*abs(final - before)
 let error = abs(x1 - final)
 meas tran last when error=$&band fall=last
 let settle = (last - edge)*1e9
 echo "settle_ns = $&settle"
 echo "x1_final_v = $&final"
+let short_200 = (final - at_200)/(final - before)*100
+let short_300 = (final - at_300)/(final - before)*100
+echo "step left at 200 ns $&short_200 %, at 300 ns $&short_300 %"
 .endc
 .end

@@ -1,19 +1,20 @@
 * First integrator's OTA: PMOS-input folded cascode, fully differential
 .subckt ota1 inp inn outp outn cmfb nbias ncas pbias pcas vdda vss
 
-* tail, 320 uA
-xmt tail0 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
-xmtc tail pcas tail0 vdda sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=16 ad=74.24 as=83.52 pd=516.6 ps=581.2
+* tail, 480 uA, for 0.1% settling in 19 ns at ss_hot
+xmt tail0 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54
+xmtc tail pcas tail0 vdda sky130_fd_pr__pfet_01v8_lvt w=768 l=1 nf=24 ad=111.36 as=120.64 pd=774.96 ps=839.54
 
 * input pair, lvt so that the tail keeps its headroom with the inputs at 0.3 V
-xmip foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9
-xmin foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9
+* 150 um for gm: the settling loop's time constant is 2.4 ns at ss_hot
+xmip foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=12 ad=21.75 as=25.38 pd=153.48 ps=179.06
+xmin foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=12 ad=21.75 as=25.38 pd=153.48 ps=179.06
 
-* folding sinks, 260 uA a side, 20% of it steered by the common-mode loop
-xmsp foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=208 l=2 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
-xmsn foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=208 l=2 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
-xmcp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xmcn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+* folding sinks, 340 uA a side, 20% of it steered by the common-mode loop
+xmsp foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=272 l=2 nf=16 ad=39.44 as=44.37 pd=276.64 ps=311.22
+xmsn foldn nbias vss vss sky130_fd_pr__nfet_01v8 w=272 l=2 nf=16 ad=39.44 as=44.37 pd=276.64 ps=311.22
+xmcp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xmcn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * cascodes
 xmncp outp ncas foldp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -25,10 +26,4 @@ xmpcn outn pcas topn vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=
 xmpp topp pbias vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9
 xmpn topn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9
 
-* wire estimate
-cw_tail tail vss 10f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
 .ends ota1
