@@ -50,6 +50,13 @@ meas tran ph2mid when v(ph2)=mid rise=1 td=100n
 meas tran dacmid when v(ph2dac)=mid rise=1 td=100n
 let dacdelay = (dacmid - ph2mid) * 1e9
 
+* ph2dac must fall between ph2's fall and ph1d's rise, all at mid-supply
+meas tran ph2fall when v(ph2)=mid fall=1 td=140n
+meas tran dacfall when v(ph2dac)=mid fall=1 td=140n
+meas tran ph1drise when v(ph1d)=mid rise=1 td=140n
+let after_ph2 = (dacfall - ph2fall) * 1e9
+let before_ph1d = (ph1drise - dacfall) * 1e9
+
 * 10-90% edges of ph1 and ph2
 meas tran tr1 trig v(ph1) val=low rise=1 td=140n targ v(ph1) val=high rise=1 td=140n
 meas tran tf1 trig v(ph1) val=high fall=1 td=100n targ v(ph1) val=low fall=1 td=100n
@@ -65,11 +72,12 @@ let slowest = vecmax(edges) * 1e9
 * Phase placement, for the log
 meas tran ph1rise when v(ph1)=mid rise=1 td=140n
 meas tran ph1fall when v(ph1)=mid fall=1 td=100n
-meas tran ph1drise when v(ph1d)=mid rise=1 td=140n
 meas tran ph1dfall when v(ph1d)=mid fall=1 td=100n
 
 echo "nonoverlap_ns = $&nonoverlap"
 echo "ph2dac_delay_ns = $&dacdelay"
 echo "edge_ns = $&slowest"
+echo "ph2dac_after_ph2_ns = $&after_ph2"
+echo "ph2dac_before_ph1d_ns = $&before_ph1d"
 .endc
 .end

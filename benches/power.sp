@@ -18,6 +18,8 @@ set wr_singlescale
 set wr_vecnames
 set xtrtol=7
 save q1 q2 q3 q4 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.ph2dac
++ xdut.dacp0 xdut.dacp1 xdut.dacp2 xdut.dacp3 xdut.dacpb0 xdut.dacpb1 xdut.dacpb2 xdut.dacpb3
++ xdut.dacn0 xdut.dacn1 xdut.dacn2 xdut.dacn3 xdut.dacnb0 xdut.dacnb1 xdut.dacnb2 xdut.dacnb3
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
 tran 0.1n 4u 0 1n
 
@@ -34,6 +36,8 @@ let analog = (supply + references)*1e3
 let digital = supply_volts*abs(ivddd)*1e3
 echo "analog_mw = $&analog"
 echo "digital_mw = $&digital"
-wrdata power_waves.txt v(q1) v(q2) v(q3) v(q4) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+wrdata power_waves.txt v(q1) v(q2) v(q3) v(q4) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.ph2dac)
++ v(xdut.dacp0) v(xdut.dacp1) v(xdut.dacp2) v(xdut.dacp3) v(xdut.dacpb0) v(xdut.dacpb1) v(xdut.dacpb2) v(xdut.dacpb3)
++ v(xdut.dacn0) v(xdut.dacn1) v(xdut.dacn2) v(xdut.dacn3) v(xdut.dacnb0) v(xdut.dacnb1) v(xdut.dacnb2) v(xdut.dacnb3)
 .endc
 .end

@@ -21,9 +21,12 @@ xcdd ddr vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 66 fF
 xdd2 ddr vss vss vddd vddd ckdac sky130_fd_sc_hd__inv_1
 
 * phase gating
+* ph2dac ends from a delayed copy of ph2b rather than from ck, so the DAC bottom plates
+* are released only after the top plates have left the summing node
 xg1 ck ckd vss vss vddd vddd ph1n sky130_fd_sc_hd__nand2_1
 xg2 ck ckd vss vss vddd vddd ph2a sky130_fd_sc_hd__nor2_1
-xg3 ck ckdac vss vss vddd vddd ph2daca sky130_fd_sc_hd__nor2_1
+xd3 ph2b vss vss vddd vddd ph2bl sky130_fd_sc_hd__dlygate4sd3_1
+xg3 ph2bl ckdac vss vss vddd vddd ph2daca sky130_fd_sc_hd__nor2_1
 
 * ph1 and ph1b
 * The kit netlists every finger as a device, so the drivers are sized to the real load

@@ -66,9 +66,37 @@ def table_codes(table, vdd):
                                PERIOD, CODE_OFFSET, vdd / 2)
 
 
+def dac_timing(table, vdd):
+    """Select changes inside ph2dac, least select lead and DAC switch overlaps, after reset."""
+    late = table["time"] >= TIMING_START
+    time = table["time"][late]
+    threshold = vdd / 2
+    def after_reset(node):
+        return table[f"v({node})"][late]
+    ph2dac = after_reset("xdut.ph2dac")
+    selects = [after_reset(node) for node in SELECT_NODES]
+    changes = measure.changes_while_high(time, ph2dac, selects, threshold)
+    margin = measure.least_lead(time, ph2dac, selects, threshold, PERIOD)
+    # a switch conducts once its gate is a threshold voltage past the rail
+    def nmos_on(gate):
+        return gate > 0.4
+    def pmos_on(gate):
+        return gate < vdd - 0.4
+    overlaps = 0
+    for unit in range(4):
+        overlaps += measure.overlap_count(time, after_reset(f"xdut.dacpb{unit}"),
+                                          after_reset(f"xdut.dacn{unit}"), pmos_on, nmos_on)
+        overlaps += measure.overlap_count(time, after_reset(f"xdut.dacnb{unit}"),
+                                          after_reset(f"xdut.dacp{unit}"), pmos_on, nmos_on)
+    return {
+        "sel_change_in_ph2dac": changes,
+        "sel_margin_ns": margin * 1e9,
+        "dac_overlap": overlaps,
+    }
+
+
 def figures(table, vid, vdd):
     time = table["time"]
-    threshold = vdd / 2
     codes = table_codes(table, vdd)
     error = measure.dc_error_pct(codes, vid, START, COUNT)
 
@@ -81,32 +109,12 @@ def figures(table, vid, vdd):
     biases = [at_instants(f"xdut.{name}") for name in ("nbias", "pbias", "ncas", "pcas")]
     startup = measure.settled_cycle(np.column_stack(common_modes + biases), SETTLE_TOLERANCE)
 
-    late = time >= TIMING_START
-    def after_reset(node):
-        return table[f"v({node})"][late]
-    ph2dac = after_reset("xdut.ph2dac")
-    selects = [after_reset(node) for node in SELECT_NODES]
-    changes = measure.changes_while_high(time[late], ph2dac, selects, threshold)
-    margin = measure.least_lead(time[late], ph2dac, selects, threshold, PERIOD)
-    # a switch conducts once its gate is a threshold voltage past the rail
-    def nmos_on(gate):
-        return gate > 0.4
-    def pmos_on(gate):
-        return gate < vdd - 0.4
-    overlaps = 0
-    for unit in range(4):
-        overlaps += measure.overlap_count(time[late], after_reset(f"xdut.dacpb{unit}"),
-                                          after_reset(f"xdut.dacn{unit}"), pmos_on, nmos_on)
-        overlaps += measure.overlap_count(time[late], after_reset(f"xdut.dacnb{unit}"),
-                                          after_reset(f"xdut.dacp{unit}"), pmos_on, nmos_on)
     mean_volts = measure.code_volts(codes[START:START + COUNT]).mean()
     return {
         "error_pct": error,
         "mean_code_v": mean_volts,
         "startup_cycles": startup,
-        "sel_change_in_ph2dac": changes,
-        "sel_margin_ns": margin * 1e9,
-        "dac_overlap": overlaps,
+        **dac_timing(table, vdd),
     }
 
 

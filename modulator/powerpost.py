@@ -1,4 +1,4 @@
-"""Codes and DAC element use of the power run, printed after its deck."""
+"""Codes, DAC element use and DAC timing of the power run, printed after its deck."""
 
 import os
 from pathlib import Path
@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from modulator import measure
-from modulator.dcbench import CODE_NODES, CODE_OFFSET, PERIOD, SELECT_NODES, START, table_codes
+from modulator.dcbench import (CODE_NODES, CODE_OFFSET, DAC_NODES, PERIOD, SELECT_NODES, START,
+                               dac_timing, table_codes)
 from modulator.simlog import check_cosim
 from modulator.waves import read_table
 
@@ -25,13 +26,15 @@ def figures(table, vdd):
     return {
         "codes_seen": measure.codes_seen(codes[START:]),
         "element_spread": measure.element_spread(selects[START:]),
+        **dac_timing(table, vdd),
     }
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     check_cosim(work / "run.log")
-    required = ["time"] + [f"v({node})" for node in CODE_NODES + SELECT_NODES]
+    required = ["time"] + [f"v({node})" for node in CODE_NODES + SELECT_NODES + DAC_NODES
+                                                 + ["xdut.ph2dac"]]
     table = read_table(work / "power_waves.txt", required)
     for name, value in figures(table, float(os.environ["SIGNOFF_VDD"])).items():
         print(f"{name} = {value}")
