@@ -54,8 +54,8 @@ xsshn vp ph2 vn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xsshp vp ph2b vn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * x1 branch, 0.2 pF through its switches
-xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
+xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
 xs1p x1p b1p ph1 vdda vss switch_boot wmain=1
 xs1n x1n b1n ph1 vdda vss switch_boot wmain=1
 xr1pn b1p ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -64,8 +64,8 @@ xr1nn b1n ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=
 xr1np b1n ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * x2 branch, 83 fF
-xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
+xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
 xs2p x2p b2p ph1 vdda vss switch_boot wmain=0.5
 xs2n x2n b2n ph1 vdda vss switch_boot wmain=0.5
 xr2pn b2p ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -74,8 +74,8 @@ xr2nn b2n ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 p
 xr2np b2n ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * input branch, 0.2 pF released to vcm
-xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
 xsup vcm bup ph2 vdda vss switch_boot wmain=1
 xsun vcm bun ph2 vdda vss switch_boot wmain=1
 xrupn bup ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -6,7 +6,8 @@
 xota sump sumn vp vn cmfb nbias ncas pbias pcas vdda vss ota_adder
 xcmfb vp vn cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
-* feedback, 0.4 pF
+* feedback, 406 fF
+* Every branch is sized on the kit's 2 fF/um2 times (w + 0.15)(l + 0.15), with no perimeter term.
 xcfp sump vn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xcfn sumn vp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
@@ -19,8 +20,8 @@ xsshp vp ph2b vn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 
 * x1 branch, a1 / e = 0.503 of Cf
 * Top plates stay on the summing node, so only the bottom plates switch.
-xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
+xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
 xs1p x1p b1p ph1d vdda vss switch_boot wmain=1
 xs1n x1n b1n ph1d vdda vss switch_boot wmain=1
 xr1pn b1p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -29,8 +30,8 @@ xr1nn b1n ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd
 xr1np b1n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * x2 branch, a2 / e = 0.208 of Cf
-xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
+xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
 xs2p x2p b2p ph1d vdda vss switch_boot wmain=0.5
 xs2n x2n b2n ph1d vdda vss switch_boot wmain=0.5
 xr2pn b2p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -40,8 +41,8 @@ xr2np b2n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.4
 
 * input branch, 1 / e = 0.5 of Cf
 * The input is sampled in phase 2 and released to vcm in phase 1, which inverts it, so the sides are crossed.
-xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
 xsup vinn bup ph2d vdda vss switch_boot wmain=1
 xsun vinp bun ph2d vdda vss switch_boot wmain=1
 xrupn bup ph1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
