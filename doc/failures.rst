@@ -33,6 +33,17 @@ GBW 106 MHz at ss_hot with 1.2 pF
    A 200 uA tail was too little once gm fell at 85 C (scratch, loop1). Fix: 320 uA tail and 100 uA output
    branches, 164 MHz.
 
+Integrator 1 settled in 22.1 ns at ss_hot
+   Once the settling bench held the fourth phase 2 until x1 came to rest, it gave 22.1 ns at ss_hot and
+   17.4 ns at ss_cold against 22 ns (signoff sim, settling, ss_hot and ss_cold, at commit afc1f42). The old
+   bench had taken its final value inside the phase it timed, so it could not report more than about
+   19.5 ns. The error fell with a 2.9 ns time constant after the DAC kick, a loop bandwidth of about 55 MHz,
+   where the plan asks for a GBW of 150 MHz at ss_hot with a feedback factor near 0.5. Fix: OTA1's tail to
+   480 uA, its sinks to 340 uA a side and its input pair to 150 um, which gave 18.4 ns at ss_hot and
+   14.6 ns at ss_cold, with 58.9 dB and 100 degrees in loop1 at tt and 92.7 degrees at ff_cold. Scratch
+   runs of the settling deck at ss_hot with the tail at 400 uA, and at 480 uA with the old pair, gave
+   20.5 ns and 19.4 ns.
+
 Hold-phase margin 40 degrees at ff_cold
    NMOS cascodes at L = 1 um put about 450 fF on the folding node (scratch, loop1 hold phase). Fix: 0.5 um
    by 40 um, which gives 49 to 68 degrees over the corners, with DC gain 58.5 dB.
@@ -154,6 +165,15 @@ Select margin of 0.1 ns at ff_cold
    cycle at every corner. A version that took the RC delay from the clock instead of the non-overlap
    delay moved ph2dac 0.4 ns later at every corner, ss_cold included, and took the non-overlap at ff_cold
    to 0.48 ns (signoff sim, clocks). Not fixed. It stands in signoff/pending.
+
+ph2dac fell before ph2
+   The review found ph2dac falling 0.4 ns before ph2 at ss_cold, because both came from the same clock
+   edge and ph2 drives the heavier load, so the DAC bottom plates let go while the top plates were still on
+   the summing node. Fix: ph2dac now ends from ph2b through a dlygate4sd3, and the clocks bench prints
+   both gaps at mid-supply. With a dlygate4sd1 the gap after ph2 was 0.21 ns at ff_cold, and with a
+   dlygate4sd2 0.22 ns, both too close to the 0.2 ns row. With the dlygate4sd3 it is 0.39 ns at ff_cold
+   and 0.56 to 0.66 ns elsewhere, and ph2dac still falls 0.50 ns (ff_cold) to 1.63 ns (ss_cold) before
+   ph1d rises (signoff sim, clocks, every corner).
 
 Testbench timing drift in the DWA bench
    dwa_tb reported 2133 failures. Its cycle was 49.5 ns, so the code drifted against the clock. Fix: a
