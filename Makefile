@@ -11,6 +11,8 @@ all: rtl
 
 include mk/dwa.mk
 include mk/layout.mk
+include mk/crossings.mk
+include mk/records.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -126,8 +126,10 @@ cells, benches, configuration and records and ran short decks. Its findings cont
        time constant is reported as 19 ns. With the phase stretched, ss_hot needs 22.2 ns.
      - blocker
      - Take the final value from a phase 2 stretched until x1 rests, and time from the ph2dac edge.
-     - Not built yet. The ``integrator1_settling`` figure stays as the old bench gives it, and
-       ``signoff/pending`` lists the bench.
+     - The ``settling`` bench holds the fourth phase 2 to 300 ns and takes x1 at 299.5 ns as final. It
+       gave 22.1 ns at ss_hot with the OTA as landed, so OTA1 was widened (``doc/failures.rst``). The
+       planted fault ``ota1_tail_quarter`` cuts the tail to a quarter and must fail
+       ``integrator1_settling``.
    * - R14
      - Any XSPICE device cuts trtol to 1 for the whole circuit, and with a 0.5 ns step one dc run took
        32 to 47 minutes.
@@ -141,20 +143,26 @@ cells, benches, configuration and records and ran short decks. Its findings cont
        overload margin under 5%.
      - major
      - Size every ratio with the kit's formula or build it from one unit.
-     - Not built yet. ``signoff/pending`` lists it.
+     - Integrator 1's integration capacitors are four units each, and the resonator and adder branches
+       are sized on the kit formula. The ``coefficients`` bench reads every ratio from the corner's
+       netlist and the ``coefficient_*`` rows hold each within 0.5% of the plan. Its tests run the first
+       sizing, which gives g 10% and a2/e 2.8% high.
    * - R16
      - The select-timing rows are read at plus and minus 0.4 V, where the code hardly moves.
      - major
      - Select timing from the plus and minus 0.3 V runs and the -1 dBFS run.
      - The ``dac_select_margin`` rows print the least time from a select's last change to ph2dac at
-       every corner at plus and minus 0.4 V and at tt at plus and minus 0.3 V. The corners at 0.3 V
-       and the power run are not rows yet, and at ss_cold a late comparator flip comes within 0.6 ns.
+       every corner at plus and minus 0.4 V and at tt at plus and minus 0.3 V, and the
+       ``*_third`` and ``*_sine`` rows judge select changes, margin and overlaps in the plus and minus
+       0.3 V runs and the -1 dBFS power run. The corners at 0.3 V are a recorded make target
+       (R12).
    * - R17
      - ph2dac falls 0.4 ns before ph2 at ss_cold, so the DAC switches' charge reaches the integration
        capacitor.
      - minor
      - ph2dac falls after ph2 and before ph1d rises.
-     - Not built yet. ``signoff/pending`` lists it.
+     - ph2dac now ends from a delayed ph2b. The ``clocks`` bench prints both gaps at every corner, and
+       the ``ph2dac_after_ph2`` and ``ph2dac_before_ph1d`` rows hold each at 0.2 ns or more.
    * - R18
      - The README, the pending list and the CPU table gave different CI times and a cause that a probe
        contradicted.

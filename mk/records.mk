@@ -1,0 +1,16 @@
+# Records too long for CI, run by hand and written into doc/
+
+RECORD_BUILD := build/records
+# one polarity at each corner outside tt
+THIRD_POINTS := ss_hot:0.3 ss_cold:-0.3 ff_cold:0.3
+
+.PHONY: dc-third-corners
+
+dc-third-corners: rtl layout
+	rm -rf $(RECORD_BUILD)/third
+	@mkdir -p $(RECORD_BUILD)/third
+	printf '%s\n' $(THIRD_POINTS) | xargs -P 3 -I{} sh -c 'corner=$${1%%:*}; vid=$${1##*:}; \
+		signoff sim signoff/modulator.toml dc --corner $$corner --at vid=$$vid --samples 0 \
+		--out $(RECORD_BUILD)/third/$$corner > $(RECORD_BUILD)/third/$$corner.log 2>&1 \
+		|| { tail -5 $(RECORD_BUILD)/third/$$corner.log; exit 1; }' sh {}
+	$(PYTHON) doc/dc_third_table.py $(RECORD_BUILD)/third $(THIRD_POINTS) > doc/dc_third_corners.rst
