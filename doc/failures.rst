@@ -111,6 +111,14 @@ Whole-modulator run over 30 minutes
    non-overlap still 0.53 ns or more at every corner and edges 0.38 ns at tt and 0.61 ns at ss_cold. The
    default reltol of 1e-3 replaced 1e-4 everywhere but the settling deck.
 
+Looser charge tolerance broke the loop
+   To offset the cost of the extracted OTA1, a 1 us piece of the dc deck at tt and +0.3 V was run with
+   ``.options chgtol=1e-13`` (scratch ngspice). It took 61 s of analysis against 80 s and 1775 accepted
+   points against 2456. The whole 7.25 us run then gave an error of 7.0%, a start-up of 133 cycles, 14
+   select changes inside ph2dac and 2 DAC overlaps, against 0.39%, 13, 0 and 0 with the default. The
+   charge tolerance sets the local error allowed on every capacitor, and the loop's charges are a few
+   femtocoulombs. Rejected.
+
 Whole-modulator run of 47 minutes
    One 144-cycle dc run at tt and 0.3 V took 47 minutes with other runs beside it (signoff sim, dc,
    tt, plus and minus 0.3 V). The cost was measured on 1 us pieces of the same deck (scratch, tt). The
@@ -174,6 +182,14 @@ ph2dac fell before ph2
    dlygate4sd2 0.22 ns, both too close to the 0.2 ns row. With the dlygate4sd3 it is 0.39 ns at ff_cold
    and 0.56 to 0.66 ns elsewhere, and ph2dac still falls 0.50 ns (ff_cold) to 1.63 ns (ss_cold) before
    ph1d rises (signoff sim, clocks, every corner).
+
+Integrator 2 grounded still tracks DC
+   The planted fault that ties both x2 nets to vss was meant to fail the 0.3 V row, but the dc run at
+   tt and +0.3 V gave an error of 0.0% and a start-up of 16 cycles (signoff sim, dc, tt, vid=0.3, in a
+   copy with the patch). Without integrator 2 the loop is first order, integrator 1 and the feed-forward
+   path, and a first-order loop still averages to its DC input exactly. Only a loop with both
+   integrators dead gives the 12.5% of the review's model. Not fixed: the fault stays in as a listed miss,
+   and a row of the model (SNDR or overloads) is the one that can see it.
 
 Testbench timing drift in the DWA bench
    dwa_tb reported 2133 failures. Its cycle was 49.5 ns, so the code drifted against the clock. Fix: a
