@@ -38,8 +38,6 @@ xtg8 tbn outn ph1 ph1b vdda vss cmfb_tgate
 xmf3 bbp ph1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmf4 bbn ph1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* wire estimate
-cw_cmfb cmfb vss 5f
 .ends cmfb
 
 * Transmission gate on lvt devices. The outputs swing through 0.8 to 1.0 V, where a

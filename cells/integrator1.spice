@@ -81,12 +81,4 @@ xsrcpn botrp ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 xsrcpp botrp ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsrcnn botrn ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsrcnp botrn ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire estimate
-cw_sump sump vss 10f
-cw_sumn sumn vss 10f
-cw_topp topp vss 15f
-cw_topn topn vss 15f
-cw_x1p x1p vss 20f
-cw_x1n x1n vss 20f
 .ends integrator1

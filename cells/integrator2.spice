@@ -28,7 +28,8 @@ xscpp botp ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87
 xscnn botn ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xscnp botn ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire estimate
+* wire estimate, the CMFB's own node included, since the drawn integrator 1 shares that cell
+cw_cmfb cmfb vss 5f
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
 cw_x2p x2p vss 15f

@@ -27,7 +27,4 @@ xmgate boot ctl top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xmctl ctl clock bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmctlh ctl boot top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimate
-cw_boot boot vss 2f
-cw_top top vss 2f
 .ends switch_boot

@@ -13,6 +13,8 @@ layout: $(LAYOUT_BUILD)/integrator1.gds
 $(LAYOUT_BUILD)/ota1.gds: layout/ota1.tcl
 	@mkdir -p $(LAYOUT_BUILD)
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota1.tcl < /dev/null > ota1.log 2>&1 || { tail -20 ota1.log; exit 1; }
+	test -s $@
 
 $(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.tcl $(LAYOUT_BUILD)/ota1.gds
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator1.tcl < /dev/null > integrator1.log 2>&1 || { tail -20 integrator1.log; exit 1; }
+	test -s $@

@@ -1,0 +1,478 @@
+# OTA1, the first integrator's folded-cascode OTA, drawn with the kit's device generators
+
+drc off
+file delete -force ota1.mag ota1.gds
+load ota1 -force
+box values 0 0 0 0
+
+# Sizes as in cells/ota1.spice: total width, length, fingers
+array set size {
+    tail     {480 2 24}
+    tail_cas {768 1 24}
+    input    {150 0.5 12}
+    sink     {272 2 16}
+    cm_sink  {48 1 4}
+    ncas     {40 0.5 8}
+    pcas     {160 1 8}
+    load     {100 2 8}
+}
+
+set vias {}
+
+proc fmt {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+# Cuts are painted at the very end, because metal painted over a via1 area splits it.
+proc via {x1 y1 x2 y2} {
+    global vias
+    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    lappend vias [list $x1 $y1 $x2 $y2]
+}
+
+proc via_at {x y} {
+    via [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc seq {first last {step 1}} {
+    set out {}
+    for {set i $first} {$i <= $last} {incr i $step} {lappend out $i}
+    return $out
+}
+
+# Generator geometry
+# With guard 1 and l of at least 0.33 um, the generator puts strip i (the contact column
+# left of finger i) 0.57 um + i pitches from the cell's left edge, and the diffusion
+# 0.785 um (nfet) or 0.83 um (pfet) above its bottom edge.
+proc pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc span {l nf} {
+    return [expr {1.14 + $nf * [pitch $l]}]
+}
+
+proc edge_of {model} {
+    if {[string match *pfet* $model]} {return 0.83}
+    return 0.785
+}
+
+proc finger_w {key} {
+    global size
+    lassign $size($key) w l nf
+    return [expr {double($w) / $nf}]
+}
+
+proc length_of {key} {
+    global size
+    return [lindex $size($key) 1]
+}
+
+proc fingers_of {key} {
+    global size
+    return [lindex $size($key) 2]
+}
+
+# A single device, or a matched pair drawn as one finger row with a dummy at each end
+proc fingers {key pair} {
+    if {$pair} {return [expr {2 * [fingers_of $key] + 2}]}
+    return [fingers_of $key]
+}
+
+proc key_width {key pair} {
+    return [span [length_of $key] [fingers $key $pair]]
+}
+
+proc key_height {key model} {
+    return [expr {[finger_w $key] + 2 * [edge_of $model]}]
+}
+
+proc device {name model key pair x y args} {
+    global dev
+    set w [finger_w $key]
+    set l [length_of $key]
+    set nf [fingers $key $pair]
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 1
+    foreach {option value} $args {
+        dict set p $option $value
+    }
+    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    magic::gencell sky130::$model $name {*}$p
+    set nf [dict get $p nf]
+    set dev($name) [dict create x $x y $y w $w l $l nf $nf \
+        width [span $l $nf] height [key_height $key $model] edge [edge_of $model]]
+}
+
+proc prop {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+proc strip_x {name i} {
+    return [expr {[prop $name x] + 0.57 + $i * [pitch [prop $name l]]}]
+}
+
+proc gate_x {name i} {
+    return [expr {[strip_x $name $i] + 0.145 + [prop $name l] / 2.0}]
+}
+
+proc diff_bottom {name} {
+    return [expr {[prop $name y] + [prop $name edge]}]
+}
+
+proc diff_top {name} {
+    return [expr {[diff_bottom $name] + [prop $name w]}]
+}
+
+proc right_edge {name} {
+    return [expr {[prop $name x] + [prop $name width]}]
+}
+
+proc top_edge {name} {
+    return [expr {[prop $name y] + [prop $name height]}]
+}
+
+proc pad_y {name side} {
+    if {$side eq "top"} {
+        return [expr {[top_edge $name] - 0.465}]
+    }
+    return [expr {[prop $name y] + 0.465}]
+}
+
+# Met2 bus across the diffusion, y above the diffusion's bottom, with a via column on
+# each listed strip. Returns the bus's bottom and top.
+proc sd_bus {name strips y height {from {}} {to {}}} {
+    set yc [expr {[diff_bottom $name] + $y}]
+    set y1 [expr {$yc - $height / 2.0}]
+    set y2 [expr {$yc + $height / 2.0}]
+    set xs {}
+    foreach i $strips {
+        set x [strip_x $name $i]
+        lappend xs $x
+        via [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.16}]
+    set x2 [expr {[lindex $xs end] + 0.16}]
+    if {$from ne {}} {set x1 [expr {min($x1, $from)}]}
+    if {$to ne {}} {set x2 [expr {max($x2, $to)}]}
+    rect m2 $x1 $y1 $x2 $y2
+    return [list $y1 $y2]
+}
+
+# Met2 bus along one gate pad row, with a via on each listed finger. The pads are
+# grown away from the diffusion to hold the via. Strap joins the pads on met1 as well,
+# for a run of fingers on one net.
+proc gate_bus {name picks side strap {from {}} {to {}}} {
+    set yc [pad_y $name $side]
+    set half [expr {max(([prop $name l] - 0.04) / 2.0, 0.16)}]
+    set xs {}
+    foreach i $picks {
+        set x [gate_x $name $i]
+        lappend xs $x
+        rect m1 [expr {$x - $half}] [expr {$yc - 0.16}] [expr {$x + $half}] [expr {$yc + 0.16}]
+        via_at $x $yc
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - $half}]
+    set x2 [expr {[lindex $xs end] + $half}]
+    if {$strap} {
+        rect m1 $x1 [expr {$yc - 0.115}] $x2 [expr {$yc + 0.115}]
+    }
+    if {$from ne {}} {set x1 [expr {min($x1, $from)}]}
+    if {$to ne {}} {set x2 [expr {max($x2, $to)}]}
+    rect m2 $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    return $yc
+}
+
+# End dummy: top gate pad tied on met1 to the outer strip beside it
+proc dummy_tie {name finger strip} {
+    set half [expr {([prop $name l] - 0.04) / 2.0}]
+    set y1 [expr {[top_edge $name] - 0.625}]
+    set y2 [expr {[top_edge $name] - 0.395}]
+    set xs [strip_x $name $strip]
+    set xg [gate_x $name $finger]
+    rect m1 [expr {$xs - 0.115}] [expr {[diff_top $name] - 0.3}] [expr {$xs + 0.115}] $y2
+    if {$xs < $xg} {
+        rect m1 $xs $y1 [expr {$xg - $half + 0.01}] $y2
+    } else {
+        rect m1 [expr {$xg + $half - 0.01}] $y1 $xs $y2
+    }
+}
+
+# Guard ring side drawn on met1 by the generator, joined to met2 above it by a via row
+proc ring_tie {name ring_y} {
+    set x1 [expr {[prop $name x] + 0.025}]
+    set x2 [expr {[right_edge $name] - 0.025}]
+    rect m1 $x1 [expr {$ring_y - 0.16}] $x2 [expr {$ring_y + 0.16}]
+    via [expr {$x1 + 0.575}] [expr {$ring_y - 0.13}] [expr {$x2 - 0.575}] [expr {$ring_y + 0.13}]
+}
+
+# Vertical met1 trunk, with a via array wherever a listed met2 span lands on it
+proc trunk {x1 x2 y1 y2 spans} {
+    rect m1 $x1 $y1 $x2 $y2
+    foreach span $spans {
+        lassign $span b1 b2
+        via [expr {$x1 + 0.05}] [expr {$b1 + 0.05}] [expr {$x2 - 0.05}] [expr {$b2 - 0.05}]
+    }
+}
+
+# Matched pairs
+# Two-finger units share their drain strip, units repeat ABBA, and fingers 0 and last
+# are dummies, so the sources sit on the odd strips and on both end strips.
+proc unit_order {key} {
+    if {[fingers_of $key] % 4} {error "$key: ABBA units need a multiple of 4 fingers"}
+    return [string repeat ABBA [expr {[fingers_of $key] / 4}]]
+}
+
+proc unit_fingers {order unit} {
+    set out {}
+    set k 0
+    foreach u [split $order {}] {
+        if {$u eq $unit} {lappend out [expr {2 * $k + 1}] [expr {2 * $k + 2}]}
+        incr k
+    }
+    return $out
+}
+
+proc unit_drains {order unit} {
+    set out {}
+    set k 0
+    foreach u [split $order {}] {
+        if {$u eq $unit} {lappend out [expr {2 * $k + 2}]}
+        incr k
+    }
+    return $out
+}
+
+proc unit_sources {order} {
+    set n [string length $order]
+    return [concat 0 [seq 1 [expr {2 * $n + 1}] 2] [expr {2 * $n + 2}]]
+}
+
+# Floorplan
+set edge_x 3.8
+set gap 2.5
+set top_row [expr {2 * [key_width load 0] + [key_width tail 0] + 2 * $gap}]
+set cell_w [expr {max($top_row, [key_width sink 1]) + 2 * $edge_x}]
+set xc [expr {$cell_w / 2.0}]
+set col_a {0.4 1.4}
+
+proc mirror {x} {
+    global cell_w
+    return [expr {$cell_w - $x}]
+}
+
+proc centred {key pair} {
+    global xc
+    return [expr {$xc - [key_width $key $pair] / 2.0}]
+}
+
+proc beside {key} {
+    global cell_w edge_x
+    return [expr {$cell_w - $edge_x - [key_width $key 0]}]
+}
+
+# Fold trunks run just outside the sinks when the NMOS cascodes fit beside them,
+# otherwise along the cell edge.
+set fold_x [expr {[centred sink 1] - 2.0}]
+if {$fold_x >= $edge_x + [key_width ncas 0] + 1.0} {
+    set col_b [list $fold_x [expr {$fold_x + 1.0}]]
+    set cas_reach(p) [list {} [lindex $col_b 1]]
+    set cas_reach(n) [list [mirror [lindex $col_b 1]] {}]
+} else {
+    set col_b {2.0 3.0}
+    set cas_reach(p) [list [lindex $col_b 0] {}]
+    set cas_reach(n) [list {} [mirror [lindex $col_b 0]]]
+}
+
+# Rows, bottom up
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+
+device xms $nfet sink 1 [centred sink 1] 2.3 viagb 100
+device xmc $nfet cm_sink 1 [centred cm_sink 1] [expr {[top_edge xms] + 1.2}] viagb 100
+set row_y [expr {[top_edge xmc] + 1.2}]
+device xmncp $nfet ncas 0 $edge_x $row_y
+device xmncn $nfet ncas 0 [beside ncas] $row_y
+device xmi $pfet_lvt input 1 [centred input 1] [expr {[top_edge xmncp] + 1.0}] viagb 100
+
+# Cascodes top-aligned on one pcas row, tail and loads bottom-aligned on one pbias row.
+# The tail cascode is split in two halves, each in its own tap ring, to keep its middle
+# within the 15 um latch-up distance of an n-tap.
+set row_y [expr {[top_edge xmi] + 2.5}]
+set half [expr {[fingers_of tail_cas] / 2}]
+set half_w [span [length_of tail_cas] $half]
+device xmtca $pfet_lvt tail_cas 0 [expr {$xc - $half_w - 0.25}] $row_y nf $half
+device xmtcb $pfet_lvt tail_cas 0 [expr {$xc + 0.25}] $row_y nf $half
+set row_top [top_edge xmtca]
+set row_y [expr {$row_top - [key_height pcas $pfet_lvt]}]
+device xmpcp $pfet_lvt pcas 0 $edge_x $row_y
+device xmpcn $pfet_lvt pcas 0 [beside pcas] $row_y
+set row_y [expr {$row_top + 0.8}]
+device xmpp $pfet load 0 $edge_x $row_y viagt 100
+device xmt $pfet tail 0 [centred tail 0] $row_y viagt 100
+device xmpn $pfet load 0 [beside load] $row_y viagt 100
+
+set cell_h [expr {max([top_edge xmt], [top_edge xmpp]) + 2.3}]
+
+# Trunk columns between the rows' devices
+set tail_x [list [expr {[prop xmtca x] - 1.5}] [expr {[prop xmtca x] - 0.5}]]
+set tail0_x [expr {([right_edge xmpp] + [prop xmt x]) / 2.0}]
+set tail0_x [list [expr {$tail0_x - 0.5}] [expr {$tail0_x + 0.5}]]
+
+# Rails and the shared well of the loads and cascodes
+rect m2 0 0 $cell_w 1.5
+set vdda_y1 [expr {$cell_h - 1.5}]
+rect m2 0 $vdda_y1 $cell_w $cell_h
+rect nwell [expr {$edge_x - 0.265}] [expr {[prop xmpcp y] - 0.265}] \
+    [expr {$cell_w - $edge_x + 0.265}] [expr {$cell_h - 2.3 + 0.265}]
+
+# Folding sinks
+set order [unit_order sink]
+set vss_sink [sd_bus xms [unit_sources $order] 1.0 1.0]
+rect m2 [prop xms x] 1.5 [right_edge xms] [lindex $vss_sink 1]
+ring_tie xms [prop xms y]
+set fold(sink,p) [sd_bus xms [unit_drains $order A] [expr {[prop xms w] * 0.42}] 1.0 [lindex $col_b 0]]
+set fold(sink,n) [sd_bus xms [unit_drains $order B] [expr {[prop xms w] * 0.65}] 1.0 {} [mirror [lindex $col_b 0]]]
+set nbias_y [gate_bus xms [seq 1 [expr {[prop xms nf] - 2}]] top 1 0]
+dummy_tie xms 0 0
+dummy_tie xms [expr {[prop xms nf] - 1}] [prop xms nf]
+
+# Common-mode sinks
+set order [unit_order cm_sink]
+set vss_cm [sd_bus xmc [unit_sources $order] 1.0 1.0 [lindex $col_a 0] [mirror [lindex $col_a 0]]]
+foreach x [list [expr {[prop xmc x] + 0.35}] [expr {[right_edge xmc] - 0.35}]] {
+    rect m2 [expr {$x - 0.16}] [expr {[prop xmc y] - 0.16}] [expr {$x + 0.16}] [lindex $vss_cm 1]
+    via_at $x [prop xmc y]
+}
+set fold(cm,p) [sd_bus xmc [unit_drains $order A] [expr {[prop xmc w] * 0.45}] 1.0 [lindex $col_b 0]]
+set fold(cm,n) [sd_bus xmc [unit_drains $order B] [expr {[prop xmc w] * 0.78}] 1.0 {} [mirror [lindex $col_b 0]]]
+set cmfb_y [gate_bus xmc [seq 1 [expr {[prop xmc nf] - 2}]] top 1 {} $cell_w]
+dummy_tie xmc 0 0
+dummy_tie xmc [expr {[prop xmc nf] - 1}] [prop xmc nf]
+
+# NMOS cascodes
+set last [prop xmncp nf]
+set fold(cas,p) [sd_bus xmncp [seq 0 $last 2] 1.2 1.0 {*}$cas_reach(p)]
+set out(cas,p) [sd_bus xmncp [seq 1 $last 2] 3.6 1.0 0]
+set fold(cas,n) [sd_bus xmncn [seq 0 $last 2] 1.2 1.0 {*}$cas_reach(n)]
+set out(cas,n) [sd_bus xmncn [seq 1 $last 2] 3.6 1.0 {} $cell_w]
+gate_bus xmncp [seq 0 [expr {$last - 1}]] top 1 0
+set ncas_y [gate_bus xmncn [seq 0 [expr {$last - 1}]] top 1 [prop xmncp x]]
+
+# Input pair: A units are xmip (inp, drains on foldn), B units are xmin (inn, drains on foldp)
+set order [unit_order input]
+set fold(input,p) [sd_bus xmi [unit_drains $order B] 2.0 0.8 [lindex $col_b 0]]
+set fold(input,n) [sd_bus xmi [unit_drains $order A] 4.5 0.8 {} [mirror [lindex $col_b 0]]]
+set tail_in [sd_bus xmi [unit_sources $order] [expr {[prop xmi w] - 3.5}] 1.5 \
+    [lindex $tail_x 0] [mirror [lindex $tail_x 0]]]
+set inp_y [gate_bus xmi [unit_fingers $order A] top 0 0]
+set inn_y [gate_bus xmi [unit_fingers $order B] bottom 0 {} $cell_w]
+dummy_tie xmi 0 0
+dummy_tie xmi [expr {[prop xmi nf] - 1}] [prop xmi nf]
+
+# The pair's well ring is its body, so it goes to the tail trunks
+set ring_y [prop xmi y]
+rect m1 [lindex $tail_x 1] [expr {$ring_y - 0.115}] [expr {[prop xmi x] + 0.1}] [expr {$ring_y + 0.115}]
+rect m1 [expr {[right_edge xmi] - 0.1}] [expr {$ring_y - 0.115}] [mirror [lindex $tail_x 1]] [expr {$ring_y + 0.115}]
+
+# Tail cascode and PMOS cascodes
+foreach name {xmtca xmtcb} {
+    set last [prop $name nf]
+    set tail0_cas [sd_bus $name [seq 0 $last 2] [expr {[prop $name w] - 2.0}] 1.5 \
+        [lindex $tail0_x 0] [mirror [lindex $tail0_x 0]]]
+    set tail_cas [sd_bus $name [seq 1 $last 2] 2.0 1.5 [lindex $tail_x 0] [mirror [lindex $tail_x 0]]]
+    gate_bus $name [seq 0 [expr {$last - 1}]] top 1
+}
+set last [prop xmpcp nf]
+set top(cas,p) [sd_bus xmpcp [seq 0 $last 2] [expr {[prop xmpcp w] - 2.0}] 1.0 [lindex $col_a 0]]
+set out(load,p) [sd_bus xmpcp [seq 1 $last 2] 2.0 1.0 [lindex $col_a 0]]
+set top(cas,n) [sd_bus xmpcn [seq 0 $last 2] [expr {[prop xmpcn w] - 2.0}] 1.0 {} [mirror [lindex $col_a 0]]]
+set out(load,n) [sd_bus xmpcn [seq 1 $last 2] 2.0 1.0 {} [mirror [lindex $col_a 0]]]
+gate_bus xmpcp [seq 0 [expr {$last - 1}]] top 1
+set pcas_y [gate_bus xmpcn [seq 0 [expr {$last - 1}]] top 1 [prop xmpcp x] $cell_w]
+
+# Tail and loads, sources on the vdda rail through a met2 plate
+set tail0_top [sd_bus xmt [seq 1 [prop xmt nf] 2] 1.5 1.0 [lindex $tail0_x 0] [mirror [lindex $tail0_x 0]]]
+set top(load,p) [sd_bus xmpp [seq 1 [prop xmpp nf] 2] 1.5 1.0 [lindex $col_a 0]]
+set top(load,n) [sd_bus xmpn [seq 1 [prop xmpn nf] 2] 1.5 1.0 {} [mirror [lindex $col_a 0]]]
+foreach name {xmpp xmt xmpn} {
+    set supply [sd_bus $name [seq 0 [prop $name nf] 2] [expr {[prop $name w] - 1.5}] 1.5]
+    rect m2 [prop $name x] [lindex $supply 0] [right_edge $name] $cell_h
+    ring_tie $name [top_edge $name]
+    gate_bus $name [seq 0 [expr {[prop $name nf] - 1}]] bottom 1
+}
+set pbias_y [pad_y xmpp bottom]
+rect m2 0 [expr {$pbias_y - 0.2}] [right_edge xmpn] [expr {$pbias_y + 0.2}]
+
+# Trunks, the p side on the left and the n side mirrored
+foreach side {p n} {
+    if {$side eq "p"} {
+        lassign $col_a xa1 xa2
+        lassign $col_b xb1 xb2
+        lassign $tail_x xt1 xt2
+        lassign $tail0_x xs1 xs2
+    } else {
+        set xa1 [mirror [lindex $col_a 1]]
+        set xa2 [mirror [lindex $col_a 0]]
+        set xb1 [mirror [lindex $col_b 1]]
+        set xb2 [mirror [lindex $col_b 0]]
+        set xt1 [mirror [lindex $tail_x 1]]
+        set xt2 [mirror [lindex $tail_x 0]]
+        set xs1 [mirror [lindex $tail0_x 1]]
+        set xs2 [mirror [lindex $tail0_x 0]]
+    }
+    trunk $xa1 $xa2 0 [lindex $vss_cm 1] [list {0 1.5} $vss_cm]
+    trunk $xb1 $xb2 [lindex $fold(sink,$side) 0] [lindex $fold(input,$side) 1] \
+        [list $fold(sink,$side) $fold(cm,$side) $fold(cas,$side) $fold(input,$side)]
+    trunk $xa1 $xa2 [lindex $out(cas,$side) 0] [lindex $out(load,$side) 1] \
+        [list $out(cas,$side) $out(load,$side)]
+    trunk $xa1 $xa2 [lindex $top(cas,$side) 0] [lindex $top(load,$side) 1] \
+        [list $top(cas,$side) $top(load,$side)]
+    trunk $xt1 $xt2 [expr {[prop xmi y] - 0.115}] [lindex $tail_cas 1] [list $tail_in $tail_cas]
+    trunk $xs1 $xs2 [lindex $tail0_cas 0] [lindex $tail0_top 1] [list $tail0_cas $tail0_top]
+}
+
+# Cuts
+foreach cut $vias {
+    lassign $cut x1 y1 x2 y2
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint via1
+}
+
+# Ports, in the schematic's order
+proc pin {name index x1 y1 x2 y2} {
+    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    label $name FreeSans 0.5 0 0 0 c metal2
+    port make $index
+}
+
+set right [expr {$cell_w - 0.5}]
+pin inp 1 0 [expr {$inp_y - 0.2}] 0.5 [expr {$inp_y + 0.2}]
+pin inn 2 $right [expr {$inn_y - 0.2}] $cell_w [expr {$inn_y + 0.2}]
+pin outp 3 0 [lindex $out(cas,p) 0] 0.5 [lindex $out(cas,p) 1]
+pin outn 4 $right [lindex $out(cas,n) 0] $cell_w [lindex $out(cas,n) 1]
+pin cmfb 5 $right [expr {$cmfb_y - 0.2}] $cell_w [expr {$cmfb_y + 0.2}]
+pin nbias 6 0 [expr {$nbias_y - 0.2}] 0.5 [expr {$nbias_y + 0.2}]
+pin ncas 7 0 [expr {$ncas_y - 0.2}] 0.5 [expr {$ncas_y + 0.2}]
+pin pbias 8 0 [expr {$pbias_y - 0.2}] 0.5 [expr {$pbias_y + 0.2}]
+pin pcas 9 $right [expr {$pcas_y - 0.2}] $cell_w [expr {$pcas_y + 0.2}]
+pin vdda 10 0 $vdda_y1 $cell_w $cell_h
+pin vss 11 0 0 $cell_w 1.5
+
+select top cell
+writeall force ota1 {*}[cellname list children ota1]
+gds write ota1
+quit -noprompt
