@@ -25,6 +25,8 @@ xmin bottom boot in vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*wmain)} l=0.15 a
 xmgate boot ctl top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ctl follows the capacitor's bottom plate, so the gate PMOS sees no more than vdda
 xmctl ctl clock bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmctlh ctl boot top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The keeper is long because xmctl must overpower it at every turn-on while the bottom plate
+* rises, and with the drawn wiring a short one held the switch off at ss_hot.
+xmctlh ctl boot top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends switch_boot

@@ -263,7 +263,7 @@ proc switch_boot {cell wmain} {
     set x [group pfet_01v8 top [expr {$x + 2.0}] $top [list \
         [list xmtop 0.5 0.15 vdda boot top] \
         [list xmgate 0.5 0.15 top ctl boot] \
-        [list xmctlh 0.5 0.15 top boot ctl]]]
+        [list xmctlh 0.5 0.5 top boot ctl]]]
     lassign [mim xcb 6.3 6.3 [expr {$x + 1.5}] $top top bottom] x1 y1 x2
     foreach net {in out clock vdda vss} {
         pin $net [expr {$x2 + 1.0}] $top below
