@@ -22,6 +22,19 @@ Bootstrapped switch below the minimum width
    input device was sized half the main switch, which fell under the 0.42 um minimum for the small
    resonator and x2 switches. Fix: the input device never goes below 0.42 um.
 
+Bootstrapped switches never turned on after extraction
+   With integrator 1 drawn, the settling bench gave 101 to 116 ns at ss_hot because x1 never moved
+   (signoff sim, settling, ss_hot, with the layout key, at commit c0191ee). The input
+   switches' gates stayed at 0 V while ph1d was high. At turn-on xmctl must pull ctl down to the
+   bottom plate against the keeper xmctlh, which is fully on until the gate has risen, and the bottom
+   plate climbs by charge sharing as it does so. With the drawn wiring the keeper won the race and held
+   the switch off, every cycle. The schematic had won it by a small margin. Fix: the keeper at
+   0.5 um instead of 0.15 um, in the cell and in the layout script. The extracted integrator then settled
+   in 21.0 ns at ss_hot and 17.0 ns at ss_cold, and the switch bench gave 0.81 and 1.19 ns on the
+   schematic. Before finding it, the first integrator was also simulated with initial conditions on
+   its outputs, summing nodes and CMFB, which did not help, and with the wiring capacitance removed
+   group by group, where only removing nearly all of it let the switches win.
+
 OTAs
 ----
 
