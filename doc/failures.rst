@@ -46,6 +46,20 @@ GBW 106 MHz at ss_hot with 1.2 pF
    A 200 uA tail was too little once gm fell at 85 C (scratch, loop1). Fix: 320 uA tail and 100 uA output
    branches, 164 MHz.
 
+Cascode headroom set by resistors
+   The ota_op bench met 50 mV only at ss_cold, the one corner its rows were judged at. At tt OTA1 had
+   42.7 mV, at ff_cold 30.5 mV, and OTA1 at +0.7 V swing -8.8 mV at ss_hot. At the crossings of 85 C
+   and 1.62 V with low resistors and capacitors the figures fell to -16.6 to -34.9 mV, and the loop gain
+   to 51.8 dB for OTA1 and 48.2 dB for OTA2 (``make crossings`` and signoff sim, ota_op, every corner).
+   The bias set the Vds of the sinks and sources as a current times a res_high_po resistor, so the Vds
+   followed the resistor corner and the temperature while Vdsat followed the transistors. Fix: ncas and
+   pcas each come from a copy of a sink or source held just inside triode, under a cascode diode drawn
+   3.7 to 4.7 times denser than the OTA cascodes, and the headroom rows hold at every corner. The figures
+   at rest are now 71 to 94 mV at every sign-off corner and crossing, and the least loop gain is 58.5 dB.
+   OTA1 at +0.7 V swing still misses at 85 C and 1.62 V (-43.9 mV at ss_hot): its PMOS load and cascode
+   need 0.43 V of Vdsat together there and the swing leaves them 0.47 V, so no cascode bias can give
+   both 50 mV. That needs OTA1's loads and cascodes resized, and stands in signoff/pending.
+
 Integrator 1 settled in 22.1 ns at ss_hot
    Once the settling bench held the fourth phase 2 until x1 came to rest, it gave 22.1 ns at ss_hot and
    17.4 ns at ss_cold against 22 ns (signoff sim, settling, ss_hot and ss_cold, at commit afc1f42). The old
