@@ -52,7 +52,10 @@ stands in ``signoff/pending``.
        would be met on the schematic.
      - blocker
      - The drawn integrator 1 gets its layout key and a configuration of kind analog of its own.
-     - Not built yet: integrator 1 is not drawn, and its rows are simulated on the schematic.
+     - Integrator 1 and OTA1 are drawn by ``layout/integrator1.tcl`` and ``layout/ota1.tcl``.
+       ``signoff/integrator1.toml`` judges their DRC, LVS and extraction, with the planted dropped
+       contact that must fail LVS, and ``signoff/modulator.toml`` simulates their extraction in loop1,
+       settling and every whole-modulator run.
    * - R6
      - The DAC took the previous code for 1 to 3 ns before the selects settled, and OTA1 slewed the wrong
        way.
@@ -64,8 +67,10 @@ stands in ``signoff/pending``.
      - At plus and minus 0.4 V the loop holds one code, so dead integrators still give 0% error.
      - major
      - DC points at plus and minus 0.3 V, and ``codes_seen`` and ``element_spread`` in the power run.
-     - ``dc_third_typical``, ``codes_seen`` and ``element_spread`` rows. The planted faults that tie an
-       outer tap to the centre and ground integrator 2's output are not built yet.
+     - ``dc_third_typical``, ``codes_seen`` and ``element_spread`` rows. The planted fault
+       ``outer_tap_to_centre`` wires comparator 4 to the centre taps and fails ``codes_seen`` (4 codes).
+       The fault ``integrator2_output_grounded`` does not fail ``dc_third_typical``: a first-order loop
+       still averages a DC input exactly (0.0% at tt and +0.3 V), so it stays in as a listed miss.
    * - R8
      - At a fixed bias current gm falls by a third from -40 to 85 C, so 150 MHz at ss_cold gives 24 ns
        settling at ss_hot.
@@ -97,8 +102,9 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - Still open: the rows are not in CI for CPU time (three more runs of 8 to 17 minutes), and the case
-       stands in ``signoff/pending`` as ``dc_third_corners``.
+     - ``make dc-third-corners`` runs the three points outside CI, and ``doc/dc_third_corners.rst``
+       records them. They are not in CI for CPU time, and the case stays in ``signoff/pending`` as
+       ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
 resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, the shared input and DAC
