@@ -30,13 +30,13 @@ from the published design are listed under "Changes from the published design" b
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | cascode mirror from the bench's 10 uA to every tail, sink and cascode gate |
-| ota1 | cells/ota1.spice | integrator 1's PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail, drawn as its own cell |
+| bias | cells/bias.spice | cascode mirror from the bench's 10 uA to every tail and sink, cascode gates from device replicas |
+| ota1 | cells/ota1.spice, layout/ota1.tcl | integrator 1's PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail, drawn as its own cell |
 | ota_integrator | cells/ota_integrator.spice | the same OTA with a size parameter, used by integrator 2 at half size |
 | ota_adder | cells/ota_adder.spice | smaller folded cascode for the adder |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback with its own refresh reference |
 | switch_boot | cells/switch_boot.spice | bootstrapped NMOS switch for every node that carries the signal |
-| integrator1 | cells/integrator1.spice | OTA1, four 0.25 pF units per side that sample the input and take the DAC reference, 1 pF integration capacitors, resonator |
+| integrator1 | cells/integrator1.spice, layout/integrator1.tcl | OTA1, four 0.25 pF units per side that sample the input and take the DAC reference, four more units per side as integration capacitors, resonator; drawn |
 | integrator2 | cells/integrator2.spice | OTA2, 0.3 pF sampling and integration capacitors |
 | adder | cells/adder.spice | feed-forward adder on ota_adder, reset in phase 2 |
 | ladder | cells/ladder.spice | res_high_po ladder, 5:2:2:2:5 between vrefp and vrefn |
@@ -116,16 +116,21 @@ whole modulator at tt with a -1 dBFS sine.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which must be installed
 and is not part of this repository), ngspice 45 with XSPICE and its Icarus link (`ivlng`), Icarus Verilog,
-Python 3 with the packages in `requirements.txt`, and the sky130A PDK under `$PDK_ROOT`. Only a last
+Python 3 with the packages in `requirements.txt`, Magic (the layout scripts run in it), and the sky130A
+PDK under `$PDK_ROOT`. The plots need matplotlib and KLayout's Python module, and CI does not draw them. Only a last
 line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the DWA's co-simulation image from the RTL and runs the whole modulator at typical (the power bench) |
+| `make layout` | draws OTA1 and integrator 1 in Magic and writes their GDS under `build/layout` |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs each block's shortest bench at the four crossing corners and writes `doc/crossings.rst` (not in CI) |
+| `make dc-third-corners` | runs the 0.3 V DC point at ss_hot, ss_cold and ff_cold and writes `doc/dc_third_corners.rst` (not in CI) |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 `signoff/modulator.toml` holds the benches and includes the locked limits in
-`signoff/modulator.limits.toml`. The documents under `doc/` cover the design review, the design failures
-met so far and the CPU time of each bench.
+`signoff/modulator.limits.toml`. `signoff/integrator1.toml` judges the drawn integrator 1 (DRC, LVS and
+extraction) and includes `signoff/integrator1.limits.toml`. The documents under `doc/` cover the design
+review, the design failures met so far, the crossing corners and the CPU time of each bench.
