@@ -3,9 +3,10 @@ Modulator datasheet
 
 The modulator converts a differential baseband input into a five-level code at 20 MHz. It is a
 second-order switched-capacitor delta-sigma loop with delayed input feed-forward and an oversampling
-ratio of 16, for a 625 kHz band. Every figure on this page names the run that made it, and every one so
-far comes from the schematic, with estimated wire loads. Integrator 1 is not drawn yet, and no figure
-comes from the Python model, which is not written yet.
+ratio of 16, for a 625 kHz band. Every figure on this page names the run that made it. Integrator 1
+and its OTA are drawn, and every bench that holds them simulates their extraction. The other blocks are
+simulated on the schematic, with estimated wire loads. No figure comes from the Python model, which is
+not written yet.
 
 Operation
 ---------
@@ -13,8 +14,9 @@ Operation
 Integrator 1 samples the input on four 0.25 pF units per side in phase 1 (ph1, ph1d for the bottom
 plates). In phase 2 the units' top plates join the summing node and, from ph2dac on, each unit's bottom
 plate takes vrefp or vrefn as its DWA select says, so the units carry the input and the DAC at once.
-With 1 pF of integration capacitance the stage computes x1 += u - v - g x2, where g = 13 fF / 1 pF
-comes from the resonator capacitor that samples x2 in phase 1. Integrator 2 samples x1 in phase 1 and
+The integration capacitors are four more units per side, so the stage computes x1 += u - v - g x2
+with a gain of exactly 1, where g = 13.4 fF / 1031 fF = 0.0130 comes from the resonator capacitor that
+samples x2 in phase 1. Integrator 2 samples x1 in phase 1 and
 integrates it in phase 2 with unit gain. The adder resets in phase 2, when it also samples the input,
 and in phase 1 it forms (a1 x1 + a2 x2 + u) / e with a1 = 1.006, a2 = 0.416 and e = 2. The four
 comparators decide at the end of phase 1 against thresholds of plus and minus 0.1 V and 0.3 V, and the
