@@ -4,17 +4,17 @@ Usage: python3 doc/dc_third_table.py build/records/third ss_hot:0.3 ss_cold:-0.3
 """
 
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 # figure rows of the dc bench, as signoff's values.csv names them, with the limit each must meet
+# and the format of its figure
 ROWS = [
-    ("dc_corners", "error %", "at most 2"),
-    ("startup", "start-up cycles", "at most 16"),
-    ("dac_select_timing", "select changes in ph2dac", "0"),
-    ("dac_break_before_make", "DAC overlaps", "0"),
-    ("dac_select_margin", "select margin, ns", "at least 0.5"),
+    ("dc_corners", "error %", "at most 2", "{:.2f}"),
+    ("startup", "start-up cycles", "at most 16", "{:.0f}"),
+    ("dac_select_timing", "select changes in ph2dac", "0", "{:.0f}"),
+    ("dac_break_before_make", "DAC overlaps", "0", "{:.0f}"),
+    ("dac_select_margin", "select margin, ns", "at least 0.5", "{:.2f}"),
 ]
 
 
@@ -25,7 +25,7 @@ def values(folder):
             table = {row["row"]: row for row in csv.DictReader(handle)}
     except OSError as error:
         raise SystemExit(f"cannot read {path}: {error}")
-    missing = [name for name, _, _ in ROWS if name not in table]
+    missing = [name for name, *_ in ROWS if name not in table]
     if missing:
         raise SystemExit(f"{path} lacks {', '.join(missing)}")
     return table
@@ -36,10 +36,16 @@ def main():
     points = [point.split(":") for point in sys.argv[2:]]
     if not points:
         raise SystemExit("no corner:vid points given")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    try:
+        commit = (root / "commit").read_text().strip()
+    except OSError as error:
+        raise SystemExit(f"cannot read the commit of the runs: {error}")
     tables = {corner: values(root / corner) for corner, _ in points}
-    netlists = sorted({row["netlist"] for table in tables.values() for row in table.values()})
+    # signoff keeps an extraction folder for every block that it simulated from its layout
+    drawn = sorted({path.name for corner, _ in points for path in (root / corner / "cells").glob("*")
+                    if path.is_dir()})
+    netlist = (f"{' and '.join(drawn)} from their extracted layouts and the other blocks on the schematic"
+               if drawn else "every block on the schematic")
 
     print("DC points at 0.3 V outside tt")
     print("=============================")
@@ -49,7 +55,7 @@ def main():
     print("The plus and minus 0.4 V points are DAC levels, where a loop with dead integrators still outputs")
     print("the right code, so each corner outside tt also gets one 0.3 V point, one polarity a corner.")
     print("These runs are too long for CI's time and are made by hand. The table below comes from commit")
-    print(f"{commit}, simulated on the {' and '.join(netlists)} netlists, in ``{root}``.")
+    print(f"{commit}, with {netlist}, in ``{root}``.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
@@ -58,11 +64,11 @@ def main():
     print("     - Limit")
     for corner, vid in points:
         print(f"     - {corner}, {vid} V")
-    for name, label, limit in ROWS:
+    for name, label, limit, form in ROWS:
         print(f"   * - {label}")
         print(f"     - {limit}")
         for corner, _ in points:
-            print(f"     - {float(tables[corner][name]['value']):.4g}")
+            print(f"     - {form.format(float(tables[corner][name]['value']))}")
 
 
 if __name__ == "__main__":
