@@ -111,3 +111,40 @@ A whole dc run takes 8 to 11 minutes with eight runs at once, about 13,900 itera
 which is still above the plan's 7 minutes. CI holds 15 long runs, so on eight cores it needs two waves
 of them. On a machine with two cores ``make check`` would take about 77 minutes, if its runs took as long
 as they did here.
+
+Cost of the extracted integrator
+--------------------------------
+
+Every whole-modulator run now simulates integrator 1 and OTA1 from their extraction. Magic lists every
+finger as a device (OTA1 alone goes from 14 devices to 160) and adds about 1,450 wiring capacitors.
+The cost was measured on 1 us pieces of the dc deck at tt and +0.3 V, three runs at once, as plain
+ngspice runs of the decks that signoff wrote (commit c0191ee with the bias of cd0693d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator 1 and OTA1
+     - Accepted time points
+     - Newton iterations
+     - Seconds of analysis
+   * - schematic
+     - 2413
+     - 14365
+     - 135
+   * - extraction without its wiring capacitors
+     - 2417
+     - 14682
+     - 153
+   * - extraction
+     - 2621
+     - 15980
+     - 175
+   * - extraction, ``set xtrtol=10``
+     - 2301
+     - 14407
+     - 150
+
+So the extraction costs about 30%, half of it in the extra devices and half in the capacitors, which
+also add time points. ``xtrtol=10`` took 10% fewer iterations on the piece, with CI running beside it,
+but it is not used, because its whole-run figures have not been compared with those of the default.
+A looser charge tolerance (``chgtol=1e-13``) was faster still and broke the loop (``doc/failures.rst``).

@@ -458,7 +458,7 @@ set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
     {xsrpp2 4 0.35 vrefp dacpb2 botp2} {xsrpp3 4 0.35 vrefp dacpb3 botp3}
     {xsrcpp 0.42 0.35 vcm ph2db botrp}
 }]
-lassign [mim xcrp 2.44 2.44 [expr {$x + 2.0}] $row_top topp botrp] x1 y1 x
+lassign [mim xcrp 2.36 2.36 [expr {$x + 2.0}] $row_top topp botrp] x1 y1 x
 
 # common-mode loop, bank nets prefixed with the instance name
 set x [group pfet_01v8 vdda [expr {$x + 2.0}] $row_top {
@@ -496,7 +496,7 @@ foreach {name w plus minus} {
     lassign [mim $name $w $w [expr {$x + 2.0}] $row_top $plus $minus] x1 y1 x
 }
 
-lassign [mim xcrn 2.44 2.44 [expr {$x + 2.0}] $row_top topn botrn] x1 y1 x
+lassign [mim xcrn 2.36 2.36 [expr {$x + 2.0}] $row_top topn botrn] x1 y1 x
 set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
     {xsrcnp 0.42 0.35 botrn ph2db vcm}
     {xsrpn0 4 0.35 botn0 dacnb0 vrefp} {xsrpn1 4 0.35 botn1 dacnb1 vrefp}
