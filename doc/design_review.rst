@@ -152,7 +152,9 @@ cells, benches, configuration and records and ran short decks. Its findings cont
      - Integrator 1's integration capacitors are four units each, and the resonator and adder branches
        are sized on the kit formula. The ``coefficients`` bench reads every ratio from the corner's
        netlist and the ``coefficient_*`` rows hold each within 0.5% of the plan. Its tests run the first
-       sizing, which gives g 10% and a2/e 2.8% high.
+       sizing, which gives g 10% and a2/e 2.8% high. On integrator 1's extraction g is 1.7% low, because
+       the drawn wiring couples 0.6 to 0.9 fF onto the resonator, and that row stands in
+       ``signoff/pending``.
    * - R16
      - The select-timing rows are read at plus and minus 0.4 V, where the code hardly moves.
      - major

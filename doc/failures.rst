@@ -119,6 +119,20 @@ Hysteresis of 6 to 7 mV
    latch loaded the StrongARM outputs unequally, depending on its state. Fix: inverter buffers and a NOR
    latch, which left 1 to 3 mV and no hysteresis.
 
+Resonator 7% high on the extraction
+   The coefficients bench gave g = 0.01389 on integrator 1's extraction, 6.9% over the plan, with the
+   other ratios within 0.14% (signoff sim, coefficients, at commit 8c8977e). The drawn wiring couples
+   about 0.9 fF between the units' top plates and the resonator's bottom plate, against a 13.4 fF
+   capacitor. Resizing the capacitor gave -2.5%, -1.7%, +1.6% and +2.4% at 2.35, 2.36, 2.37 and 2.38 um,
+   because the coupling jumps between about 0.6 and 0.9 fF as the capacitor's position moves with its
+   size. Not fixed: 2.36 um is kept, and the bottom-plate wire must be drawn away from the top plates.
+
+Coefficients bench refused at every corner
+   The clean-clone run of commit 8c8977e stopped the spec check with an error on every coefficient row:
+   the command never read the corner's header and printed the same figures at every corner. That is
+   true of capacitor ratios, since the kit scales every MIM capacitor alike at a corner. Fix: the bench
+   says so in its no_corners reason, and its rows are judged at tt.
+
 Clocks and logic
 ----------------
 
