@@ -148,3 +148,47 @@ So the extraction costs about 30%, half of it in the extra devices and half in t
 also add time points. ``xtrtol=10`` took 10% fewer iterations on the piece, with CI running beside it,
 but it is not used, because its whole-run figures have not been compared with those of the default.
 A looser charge tolerance (``chgtol=1e-13``) was faster still and broke the loop (``doc/failures.rst``).
+
+Run with the extracted integrator
+---------------------------------
+
+The clean-clone run of commit 8c8977e was the first with integrator 1 and OTA1 simulated from their
+extraction. Its spec check stopped on an error in the coefficients bench (``doc/failures.rst``), after
+every run below had finished, and one or two other ngspice runs shared the machine for most of it.
+``python3 doc/cpu_table.py build/signoff/modulator/spec`` on that run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - CPU-minutes
+   * - dc
+     - 14
+     - 757 to 1351
+     - 242.7
+   * - settling
+     - 2
+     - 338 to 351
+     - 11.5
+   * - power
+     - 1
+     - 506
+     - 8.4
+   * - quantizer
+     - 4
+     - 105 to 121
+     - 7.3
+   * - every other bench
+     - 28
+     - under 90
+     - 5.4
+   * - all
+     - 49
+     -
+     - 275.3
+
+The spec check took 46 minutes of wall time, and the faults and the integrator 1 configuration come on
+top of it, so ``make check`` is now past both its budgets. The shortfall stands in ``signoff/pending``
+as ``ci_time`` with the attempts made so far.
