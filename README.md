@@ -49,6 +49,32 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
+Integrator 1 and OTA1 are now drawn, and every bench that holds them simulates their extraction. No
+clean-clone run of `.ci/run` has passed since then: the run of commit 8c8977e stopped on an error in the
+new coefficients bench after all its simulations had finished, and the run of the commit that mends it
+was not finished when this page was written. The figures of that run of 8c8977e, with integrator 1 and
+OTA1 from their extraction and every other block on the schematic, are:
+
+| Row | Limit | Figures | Where |
+|---|---|---|---|
+| OTA1 loop gain (loop1, extracted OTA1) | at least 50 dB | 61.9 to 64.0 dB | ss_hot to ss_cold |
+| OTA1 phase margin, integration phase | at least 60 deg | 78.7 to 93.8 deg | ss_cold to tt |
+| OTA1 common-mode phase margin | at least 45 deg | 78.7 to 84.9 deg | ss_cold to ss_hot |
+| integrator 1 settling to 0.1% (extracted) | at most 22 ns | 21.0 ns, 17.0 ns | ss_hot, ss_cold |
+| DC error, 128 cycles after a 16-cycle start, every corner at plus and minus 0.4 V | at most 2% | 0.00 to 0.39% | all |
+| the same in four mismatch samples at tt | at most 2% | 0.00 to 0.78% | sample 1 worst |
+| the same at plus and minus 0.3 V at tt | at most 2% | 0.00% | tt |
+| start-up | at most 16 cycles | 11 to 15 cycles | ss_hot worst |
+| analog power, -1 dBFS sine | at most 6 mW | 3.55 mW | tt |
+| codes seen and element spread, -1 dBFS sine | at least 5, at most 1 | 5 and 0 | tt |
+
+The settling figures come from `signoff sim signoff/modulator.toml settling` on the extraction of commit
+f40ee85, which that run repeats. The 0.3 V points at the other corners are in `doc/dc_third_corners.rst`,
+and the crossing corners in `doc/crossings.rst`.
+
+The table below is the last one from a passing clean-clone run, on the schematic alone, and is kept
+until the next one passes.
+
 Every figure below comes from one `signoff run signoff/modulator.toml` in a clean clone (commit
 3812a97, through `.ci/run`, which ended SIGNOFF OPEN after 22 minutes of `make check`), simulated on the
 schematic with estimated wire loads. None comes from an extracted layout, since integrator 1 is not drawn
