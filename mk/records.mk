@@ -18,4 +18,5 @@ dc-third-corners: rtl layout
 		--out $(RECORD_BUILD)/third/$$corner > $(RECORD_BUILD)/third/$$corner.log 2>&1; \
 		grep -q "^dc $$corner vid=$$vid: error_pct=" $(RECORD_BUILD)/third/$$corner.log \
 		|| { tail -5 $(RECORD_BUILD)/third/$$corner.log; exit 1; }' sh {}
-	$(PYTHON) doc/dc_third_table.py $(RECORD_BUILD)/third $(THIRD_POINTS) > doc/dc_third_corners.rst
+	$(PYTHON) doc/dc_third_table.py $(RECORD_BUILD)/third $(THIRD_POINTS) > $(RECORD_BUILD)/third/table.rst
+	cp $(RECORD_BUILD)/third/table.rst doc/dc_third_corners.rst
