@@ -1,7 +1,8 @@
 * DWA logic link: bridges around the co-simulated RTL
 
 * The deck supplies the d_cosim model dwa_logic with the compiled build/dwa_cosim.vvp and a
-* delay of 1 ns for the logic, inside the 1.5 ns budget of its path at the slow corner.
+* delay of 1 ns for the logic. The flow holds the routed code-to-select path to the same 1 ns at
+* the slow corner (dwa_flow's select_delay_ns).
 * The deck's maximum time step must not exceed that delay. Otherwise d_cosim cuts a step short
 * for its output, ngspice can still reject the shorter step, and Icarus cannot go back in time.
 .subckt dwa_bridges ph1 rst_n q1 q2 q3 q4 sel0 sel1 sel2 sel3

@@ -240,6 +240,19 @@ d_cosim silently ran with no ports
    With sim_args naming the image without its .vvp suffix, Icarus could not open it and ngspice only
    warned and ran on (scratch dwa_cosim deck). Fix: the full file name in every deck.
 
+DWA select path twice the delay that the transistor runs assume
+   The first run of the DWA through the stock OpenROAD flow (flow/dwa.sh, sky130hd, ss_n40C_1v60 and
+   ff_n40C_1v95 with a 5% derate) gave a routed code-to-select delay of 2.08 ns at the slow corner and a
+   setup slack of -1.08 ns against the 1 ns that d_cosim gives the logic in every transistor run. The
+   code went through a count of its ones and two mux levels of the rotator, and the resizer could not
+   gain more than 0.1 ns on that path. With 27 ns for the decision and 0.4 ns in the drivers, 2.08 ns
+   leaves nothing before ph2dac at 29.5 ns, which the transistor runs could not see. Fix: the pointer is
+   also held one-hot in a register, and the code itself is rotated by it through one AND-OR level, so
+   the count only feeds the pointer. The same flow then gave 0.705 ns, setup slack +0.295 ns, hold slack
+   +0.376 ns and no routing or antenna violation (signoff sim, dwa_flow). A valid thermometer code gives
+   the same selects as before. A bubbled code now turns on its own ones rotated by the pointer rather
+   than as many contiguous elements, and the DWA bench checks that instead.
+
 Whole modulator
 ---------------
 

@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 DWA_BUILD := build/dwa
 
-.PHONY: rtl dwa-bench
+.PHONY: rtl dwa-bench dwa-flow
 
 rtl: build/dwa_cosim.vvp
 
@@ -22,3 +22,7 @@ dwa-bench: $(DWA_BUILD)/dwa_tb.vvp $(DWA_BUILD)/dwa_reset_tb.vvp
 	@grep -E '^failures = [0-9]+$$' $(DWA_BUILD)/dwa_tb.log
 	@$(VVP) -n $(DWA_BUILD)/dwa_reset_tb.vvp > $(DWA_BUILD)/dwa_reset_tb.log
 	@grep -E '^unknown_outputs = [0-9]+$$' $(DWA_BUILD)/dwa_reset_tb.log
+
+# Routed block at the slow and fast corners
+dwa-flow:
+	bash flow/dwa.sh

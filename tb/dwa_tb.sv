@@ -40,15 +40,25 @@ module dwa_tb;
     return result;
   endfunction
 
+  // A bubbled code is rotated as it stands, so it still turns on as many elements as it has ones
+  function automatic logic [3:0] rotated(logic [3:0] code, int ptr);
+    logic [3:0] result;
+    for (int k = 0; k < 4; k++)
+      result[(ptr + k) % 4] = code[k];
+    return result;
+  endfunction
+
   // Apply one code half a cycle before the edge, check it, and advance the reference
   task automatic cycle(logic [3:0] code);
     int count = ones(code);
+    logic [3:0] expected;
+    expected = code == thermometer(count) ? expected_sel(reference_ptr, count)
+                                          : rotated(code, reference_ptr);
     #26.5ns therm = code;
     #3ns;
-    if (sel !== expected_sel(reference_ptr, count)) begin
+    if (sel !== expected || ones(sel) != count) begin
       failures++;
-      $display("therm %b ptr %0d: sel %b, expected %b", code, reference_ptr, sel,
-               expected_sel(reference_ptr, count));
+      $display("therm %b ptr %0d: sel %b, expected %b", code, reference_ptr, sel, expected);
     end
     #20.5ns;
     count_seen[count]++;
@@ -71,7 +81,7 @@ module dwa_tb;
     for (int n = 0; n < RANDOM_CYCLES; n++)
       cycle(thermometer($urandom_range(4, 0)));
 
-    // Bubbled codes count ones, wherever they sit
+    // Bubbled codes advance the pointer by their ones, wherever they sit
     for (int code = 0; code < 16; code++)
       cycle(4'(code));
 
