@@ -6,7 +6,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all check test signoff clean
 
-all: rtl
+all: rtl layout
+	signoff sim signoff/modulator.toml model --corner tt
 	signoff sim signoff/modulator.toml power --corner tt
 
 include mk/dwa.mk

@@ -1,7 +1,8 @@
 """DC test of the whole modulator on transistors, run by signoff as a command bench.
 
 It writes one deck around the corner's header and netlist, runs ngspice and prints
-error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap.
+error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap. The model then
+runs the same DC input on block figures measured at the same corner, for agreement_pct.
 """
 
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from modulator import measure
+from modulator import blocks, measure, model
 from modulator.simlog import check_cosim
 from modulator.waves import read_table
 
@@ -123,16 +124,33 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vid = float(os.environ["SIGNOFF_VID"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # The model runs on the blocks of this corner first, so that a failed run stops early. The
+    # agreement is judged at the corners alone, so the mismatch samples leave it out to save time.
+    model_mean = None
+    if not os.environ.get("SIGNOFF_SEED", ""):
+        block_work = work / "blocks"
+        block_work.mkdir(exist_ok=True)
+        block_figures = blocks.characterise(block_work, header, netlist, root,
+                                            os.environ["SIGNOFF_CORNER"], vdd,
+                                            float(os.environ["SIGNOFF_TEMP"]), -1)
+        model_mean = model.mean_code_v(block_figures, vid, start=START, count=COUNT)
+
     deck = work / "dc.sp"
-    deck.write_text(deck_text(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              vid, (CYCLES + 1) * PERIOD))
+    deck.write_text(deck_text(root, header, netlist, vid, (CYCLES + 1) * PERIOD))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work,
                             stdout=open(work / "dc.log", "w"), stderr=subprocess.STDOUT)
     if result.returncode != 0:
         sys.exit(f"ngspice failed with exit code {result.returncode}, see {work / 'dc.log'}")
     check_cosim(work / "dc.log")
     table = read_table(work / "waves.txt", ["time"])
-    for name, value in figures(table, vid, vdd).items():
+    results = figures(table, vid, vdd)
+    if model_mean is not None:
+        results["model_mean_code_v"] = model_mean
+        results["agreement_pct"] = abs(model_mean - results["mean_code_v"]) / measure.FULL_SCALE * 100.0
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

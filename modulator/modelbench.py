@@ -1,0 +1,39 @@
+"""Model bench: the block figures from short transistor runs at the corner, then the model."""
+
+import os
+import sys
+from pathlib import Path
+
+from modulator import blocks, model
+
+# the specification judges the loss budget at the slow hot corner
+LOSS_TABLE_CORNER = "ss_hot"
+
+
+def main():
+    started = os.times()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    # signoff leaves the seed empty outside the mismatch samples
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    figures_of_blocks = blocks.characterise(
+        work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(), corner,
+        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+        int(seed) if seed else -1)
+
+    results = model.figures(figures_of_blocks)
+    for name in ("sndr_db", "overloads", "headroom_db", "mismatch_pass"):
+        print(f"{name} = {results[name]:.6g}")
+
+    # The loss table goes to the run's folder and log, not to the figures.
+    if corner == LOSS_TABLE_CORNER and not seed:
+        table = model.loss_table(figures_of_blocks)
+        (work / "loss_table.txt").write_text(table)
+        print(table, file=sys.stderr)
+    finished = os.times()
+    seconds = sum(finished[:4]) - sum(started[:4])
+    print(f"model bench took {seconds:.1f} CPU-s with its simulations", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
