@@ -272,3 +272,36 @@ DAC timing counted during the supply ramp
    the supplies were still ramping and the thresholds taken from the final vdd did not apply. Fix: the
    dc bench judges the DAC timing from 150 ns on, after the supplies and the DWA's reset release, which
    gave 0 and 0 on the same waveforms.
+
+Model and its block runs
+------------------------
+
+Rectangular window leaked shaped noise into the band
+   On the ideal loop the model's SNDR at -2 dBFS read 53.2 to 57.1 dB over 16 phases of the tone with a
+   rectangular window (``python3 -m modulator.model --nominal`` and its tests). The window's sidelobes fall
+   at 20 dB a decade while the NTF rises at 40, so noise from above the band leaked in. Fix: a Hann window,
+   which reads 56.4 to 57.5 dB on the same phases. The tone then fills its own bin and the two beside it.
+   The loss table still prints the rectangular figure as its last line.
+
+Characterisation run out of range in a mismatch sample
+   The first model run in a mismatch sample at ss_cold stopped with an OTA output 0.68 V from vcm
+   (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 2``). The common modes of both
+   integrators spent the first eight cycles between 0.1 and 0.98 V, so the open-loop charge-transfer run
+   took garbage into its states and x2 drifted away. The operating point's bleeds hold each CMFB at its
+   equilibrium only when its capacitors match. Fix: a mismatch sample waits ten cycles before its fitted
+   cycles start. Both samples then ran, with 56.4 and 56.7 dB.
+
+Adder reset incomplete at ss_cold
+   The charge-transfer run reads the adder's output difference at the end of phase 2, where its outputs are
+   shorted. At ss_cold 7 to 10 mV rms is left (up to 27 mV), against 7 uV at tt, and the next y carries
+   0.99 of it (same runs). The lvt output-short switches of 2 um with the comparators' 1.6 pF of coupling
+   decay with a time constant of about 15 to 18 ns there. It is a quantizer-input error, shaped like the
+   quantization noise, and the dc runs at ss_cold meet their rows with it. Not fixed yet: the fit takes it
+   as an extra term so that the adder gains come out unbiased, and its size stays in
+   ``adder_rms_residual_v`` of every ``blocks.json``.
+
+Integrator poles above 1
+   The fits give integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of 0.9986 to 1.0044 over the
+   four corners (``signoff sim signoff/modulator.toml model --samples 0``), several standard errors above 1
+   in some corners. A leaky integrator would give a pole below 1. The cause is not found. The model takes
+   the figures as measured, and the loop stays stable with them.

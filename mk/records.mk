@@ -37,5 +37,5 @@ model-records: layout
 		grep -q "^model $$corner: .*sndr_db=" $(RECORD_BUILD)/model/$$corner.log \
 			|| { tail -5 $(RECORD_BUILD)/model/$$corner.log; exit 1; }; \
 	done
-	$(PYTHON) doc/model_records.py $(RECORD_BUILD)/model > $(RECORD_BUILD)/model/records.rst
+	PYTHONPATH=. $(PYTHON) doc/model_records.py $(RECORD_BUILD)/model > $(RECORD_BUILD)/model/records.rst
 	cp $(RECORD_BUILD)/model/records.rst doc/model_records.rst

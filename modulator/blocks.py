@@ -645,13 +645,15 @@ def noise_variance(path, instance):
                 values[name[len("onoise_total_"):]] = float(match.group(2))
             except ValueError as error:
                 raise MeasurementError(f"{path}: {line.strip()}") from error
-    own = [name for name in _device_totals(set(values)) if f".{instance}." in f".{name}"]
+    own = sorted(name for name in _device_totals(set(values)) if f".{instance}." in f".{name}")
     if not own:
         raise MeasurementError(f"{path}: no noise of {instance}")
     squares = [values[name] ** 2 for name in own]
     if not all(math.isfinite(square) for square in squares):
         raise MeasurementError(f"{path}: a noise figure of {instance} is not a number")
-    return float(sum(squares))
+    # The loop is chaotic, so a sum in set order, which changes from run to run, moved the SNDR by
+    # 0.4 dB through its last bit. The sorted, exactly rounded sum repeats.
+    return float(math.fsum(squares))
 
 
 def capacitances(text):
