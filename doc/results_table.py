@@ -1,0 +1,54 @@
+"""Prints signoff's results table of a run with the source of every figure, for the README.
+
+Usage: python3 doc/results_table.py build/signoff/modulator/spec/table.md
+"""
+
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGS = ("signoff/modulator.limits.toml", "signoff/modulator.toml")
+
+SOURCES = {
+    "model": "model, on block runs with integrator 1 and OTA1 extracted",
+    "loop1": "extracted OTA1",
+    "settling": "extracted integrator 1, schematic loads",
+    "dc": "transistors, integrator 1 and OTA1 extracted",
+    "power": "transistors, integrator 1 and OTA1 extracted",
+    "coefficients": "netlist capacitors, integrator 1 extracted",
+    "dwa": "RTL in Icarus",
+    "dwa_flow": "routed netlist, OpenROAD",
+}
+SCHEMATIC = "schematic"
+
+
+def row_sources():
+    """Source of each row, keyed by the text that signoff's table shows for it."""
+    sources = {}
+    for path in CONFIGS:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            bench = row["figure"].split(".")[0]
+            source = SOURCES.get(bench, SCHEMATIC)
+            if bench == "ota_op" and row["name"].startswith("ota1"):
+                source = "extracted OTA1"
+            sources[row.get("about", row["name"])] = source
+            sources[row["name"]] = source
+    return sources
+
+
+def main():
+    lines = Path(sys.argv[1]).read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        sys.exit(f"{sys.argv[1]} is not a signoff results table")
+    sources = row_sources()
+    print(lines[0] + " Source |")
+    print(lines[1] + "---|")
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[0] not in sources:
+            sys.exit(f"no row of the configuration reads {cells[0]!r}")
+        print(line + f" {sources[cells[0]]} |")
+
+
+if __name__ == "__main__":
+    main()

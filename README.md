@@ -142,17 +142,20 @@ whole modulator at tt with a -1 dBFS sine.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which must be installed
 and is not part of this repository), ngspice 45 with XSPICE and its Icarus link (`ivlng`), Icarus Verilog,
-Python 3 with the packages in `requirements.txt`, Magic (the layout scripts run in it), and the sky130A
-PDK under `$PDK_ROOT`. The plots need matplotlib and KLayout's Python module, and CI does not draw them. Only a last
+Python 3 with the packages in `requirements.txt`, Magic (the layout scripts run in it), OpenROAD and
+Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (the DWA's flow), and the sky130A PDK under
+`$PDK_ROOT`. The plots need matplotlib and KLayout's Python module, and CI does not draw them. Only a last
 line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the DWA's co-simulation image from the RTL and runs the whole modulator at typical (the power bench) |
+| `make` | builds the DWA's co-simulation image and the layouts, then runs the model bench and the whole modulator (the power bench) at typical |
 | `make layout` | draws OTA1 and integrator 1 in Magic and writes their GDS under `build/layout` |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes `doc/crossings.rst` (not in CI) |
+| `make dwa-flow` | takes the DWA through the stock OpenROAD flow on sky130hd at its slow and fast corners (`flow/dwa.sh`) |
+| `make model-records` | runs the model bench at tt and ss_hot, then SNDR against input level and a long spectrum, into `doc/model_records.rst` (not in CI) |
 | `make dc-third-corners` | runs the 0.3 V DC point at ss_hot, ss_cold and ff_cold and writes `doc/dc_third_corners.rst` (not in CI) |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner, while designing |
 
