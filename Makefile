@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all check test signoff clean
 
 all: rtl layout
-	signoff sim signoff/modulator.toml model --corner tt
+	signoff sim signoff/modulator.toml model --corner tt --samples 0
 	signoff sim signoff/modulator.toml power --corner tt
 
 include mk/dwa.mk

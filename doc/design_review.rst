@@ -23,14 +23,18 @@ stands in ``signoff/pending``.
        overloads.
      - blocker
      - Poles at radius 0.65, angle 0.70 rad (out-of-band gain 1.66), peak 1.17.
-     - Model bench (``model.overloads``, ``model.headroom_db``) and a unit test of the NTF margin. Not built
-       yet.
+     - Model bench: ``stable_overloads`` and ``stable_headroom`` at every corner. The unit test
+       ``test_no_overload_at_minus_one_dbfs_with_margin`` holds the ideal loop's peak at 1.174 of full
+       scale over 16 phases, and the planted fault ``integration_capacitor_halved`` must fail
+       ``stable_overloads``.
    * - R2
      - The ideal loop gives 55.9 to 56.9 dB at -2 dBFS depending on the tone's phase, so the 56 dB row
        passed or failed on the phase with other errors at -66 dBc.
      - blocker
      - SNDR from the noise averaged over four fixed phases, every other error at most -70 dBc together.
-     - Model bench with a loss table at ss_hot. Not built yet.
+     - Model bench: ``sndr_db`` from the noise averaged over four fixed phases, and a loss table at
+       ss_hot in the run's ``loss_table.txt``. The loop is chaotic, so the figure scatters by about
+       half a decibel between nearly equal circuits (``doc/datasheet.rst``).
    * - R3
      - A differential-difference preamplifier sees 0.4 V on both pairs at the outer threshold, so its trip
        point falls near 0.2 V.
@@ -96,7 +100,10 @@ stands in ``signoff/pending``.
      - major
      - The model must take both integrator gains, the resonator gain and the three adder gains, with their
        signs, from charge-transfer runs on the transistor netlists at each corner.
-     - Not built yet: the rule stands with the model's row in ``signoff/pending``.
+     - ``modulator/blocks.py`` fits both integrators, each DAC unit, the resonator and the three adder
+       gains, with their signs, from an open-loop charge-transfer run on the corner's netlist, and the
+       model takes them. ``tests/test_blocks.py`` holds a fit that must see a swapped unit and a halved
+       gain.
    * - R12
      - Outside tt, a fault that stops charge reaching both integrators still passes the plus and minus 0.4 V
        points, because the feed-forward path alone holds the right code.

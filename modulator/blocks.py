@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from modulator import coefficients
+from modulator import coefficients, simlog
 from modulator.measure import MeasurementError
 from modulator.waves import read_table
 
@@ -472,15 +472,7 @@ def finish_ngspice(work, name, process, log):
 
 def check_log(path):
     """Raise on a missing or empty log and on any error the simulator reported."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if not text.strip():
-        raise MeasurementError(f"{path} is empty")
-    for line in text.splitlines():
-        if ERROR_MARKERS.search(line):
-            raise MeasurementError(f"{path}: {line.strip()}")
+    simlog.check_lines(path, ERROR_MARKERS.search)
 
 
 # measurements

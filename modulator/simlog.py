@@ -1,4 +1,4 @@
-"""Simulator logs that hold a run whose logic did not keep step with the circuit."""
+"""Simulator logs that hold a failed run, or one whose logic did not keep step with the circuit."""
 
 from pathlib import Path
 
@@ -15,8 +15,8 @@ COSIM_FAILURES = (
 )
 
 
-def check_cosim(path):
-    """Raise if the log is missing or shows that the co-simulated logic did not keep step."""
+def check_lines(path, failed):
+    """Raise if the log is missing or empty, or on its first line for which failed(line) holds."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
@@ -24,5 +24,10 @@ def check_cosim(path):
     if not text.strip():
         raise MeasurementError(f"{path} is empty")
     for line in text.splitlines():
-        if any(marker in line for marker in COSIM_FAILURES):
+        if failed(line):
             raise MeasurementError(f"{path}: {line.strip()}")
+
+
+def check_cosim(path):
+    """Raise if the log is missing or shows that the co-simulated logic did not keep step."""
+    check_lines(path, lambda line: any(marker in line for marker in COSIM_FAILURES))
