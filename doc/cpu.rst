@@ -192,3 +192,61 @@ every run below had finished, and one or two other ngspice runs shared the machi
 The spec check took 46 minutes of wall time, and the faults and the integrator 1 configuration come on
 top of it, so ``make check`` is now past both its budgets. The shortfall stands in ``signoff/pending``
 as ``ci_time`` with the attempts made so far.
+
+Run with the model and the flow
+-------------------------------
+
+The clean-clone run of commit 8ae49bb added the model bench (four corners and 40 mismatch samples at
+ss_cold, each with its own transistor block runs), the model's agreement in every dc run at a corner,
+and the DWA's OpenROAD flow. ``make check`` took 79.6 minutes of wall time and 455 CPU-minutes by
+``time``, the spec check 60 minutes and the faults 15. ``python3 doc/cpu_table.py
+build/signoff/modulator/spec`` on that run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - CPU-minutes
+   * - dc
+     - 14
+     - 876 to 1349
+     - 242.8
+   * - model
+     - 44
+     - 124 to 249
+     - 148.5
+   * - settling
+     - 2
+     - 325 to 328
+     - 10.9
+   * - power
+     - 1
+     - 473
+     - 7.9
+   * - quantizer
+     - 4
+     - 103 to 129
+     - 7.7
+   * - dwa_flow
+     - 1
+     - 154
+     - 2.6
+   * - every other bench
+     - 25
+     - under 95
+     - 5.4
+   * - all
+     - 91
+     -
+     - 425.8
+
+A model run is mostly its open-loop charge-transfer run of the loop filter: the kit takes 21 to 24 s to
+expand the models of its devices, and every cycle then costs about 4 s at a 1 ns step. Alone on the
+machine a run took 104 to 122 CPU-seconds, and a mismatch sample, with ten more cycles of warm-up, about
+150. The Python model itself takes under 3 CPU-seconds. A model run uses a second core for its
+comparator and noise runs, so its span above undercounts its CPU time a little, and the flow runs on
+two threads. The model runs come first in the queue, because the specification's rows come first, so the
+long dc runs start about 28 minutes into the spec check. Against 200 CPU-minutes and 30 minutes, the
+shortfall stands in ``signoff/pending`` as ``ci_time``.

@@ -3,10 +3,10 @@ Modulator datasheet
 
 The modulator converts a differential baseband input into a five-level code at 20 MHz. It is a
 second-order switched-capacitor delta-sigma loop with delayed input feed-forward and an oversampling
-ratio of 16, for a 625 kHz band. Every figure on this page names the run that made it. Integrator 1
-and its OTA are drawn, and every bench that holds them simulates their extraction. The other blocks are
-simulated on the schematic, with estimated wire loads. No figure comes from the Python model, which is
-not written yet.
+ratio of 16, for a 625 kHz band, on SKY130 from 1.62 to 1.98 V and -40 to 85 C. Every figure on this
+page says where it comes from: the Python model, the schematic, or an extracted layout. Integrator 1 and
+its OTA are drawn, and every bench that holds them simulates their extraction, while the other blocks
+are simulated on the schematic with estimated wire loads.
 
 Operation
 ---------
@@ -15,8 +15,8 @@ Integrator 1 samples the input on four 0.25 pF units per side in phase 1 (ph1, p
 plates). In phase 2 the units' top plates join the summing node and, from ph2dac on, each unit's bottom
 plate takes vrefp or vrefn as its DWA select says, so the units carry the input and the DAC at once.
 The integration capacitors are four more units per side, so the stage computes x1 += u - v - g x2
-with a gain of exactly 1, where g = 13.4 fF / 1031 fF = 0.0130 comes from the resonator capacitor that
-samples x2 in phase 1. Integrator 2 samples x1 in phase 1 and
+with a gain of 1. The resonator capacitor samples x2 in phase 1 and gives g = 12.6 fF / 1031 fF on the
+kit's formula, 0.0128 on the extraction with its wiring. Integrator 2 samples x1 in phase 1 and
 integrates it in phase 2 with unit gain. The adder resets in phase 2, when it also samples the input,
 and in phase 1 it forms (a1 x1 + a2 x2 + u) / e with a1 = 1.006, a2 = 0.416 and e = 2. The four
 comparators decide at the end of phase 1 against thresholds of plus and minus 0.1 V and 0.3 V, and the
@@ -25,35 +25,9 @@ DWA logic rotates the thermometer code onto the four DAC units.
 As an example, a DC input of 0.3 V is three quarters of the way from code 0 (0 V) to code 1 (0.4 V),
 so the loop settles into a pattern of three codes of 1 to one code of 0 on average.
 
-Changes from the published design
----------------------------------
-
-The loop follows the 0.13 um fifth-order delayed feed-forward sigma-delta ADC paper, shrunk as listed
-below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Published
-     - Here
-     - Why
-   * - Order
-     - fifth, with resonators
-     - second, one resonator
-     - OSR 16 and 56 dB need only a second-order loop with a five-level quantizer
-   * - Quantizer
-     - 19-level, interpolating
-     - five-level, four comparators
-     - fewer comparators and a four-unit DAC that the DWA rotates in two mux levels
-   * - Gain after the quantizer (section II.B)
-     - e = 1.375 (0.8 Vpp quantizer against a 1.1 Vpp DAC)
-     - e = 2 (0.4 V quantizer full scale against 0.8 V)
-     - at 1.62 V the adder output and the comparator inputs need the smaller swing
-   * - Process and supply
-     - 0.13 um
-     - SKY130, 1.62 to 1.98 V
-     - the target process
+The DWA logic (``rtl/dwa.sv``) keeps its pointer both as a two-bit count and as a one-hot register, and
+rotates the code by the one-hot pointer through one AND-OR level. The pointer advances by the number of
+ones in the code at ph1's rising edge. A bubbled code turns on its own ones, rotated.
 
 Pins
 ----
@@ -89,8 +63,218 @@ Pins
      - supply
      - 1.62 to 1.98 V, one value for both
 
-Results
--------
+Performance
+-----------
 
-The measured figures, each with its limit, its worst corner and the run that made it, are in the
-results table of the README, so that they stand in one place.
+The figures below come from the clean-clone run of ``.ci/run`` on commit 8ae49bb, whose full table is
+in the README, unless the row names another run. Integrator 1 and OTA1 are simulated from their
+extraction wherever a bench holds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - SNDR over 625 kHz, -2 dBFS, ss_hot
+     - at least 56 dB
+     - 57.1 dB (56.7 to 56.9 dB in later runs of the same circuit, see the note on scatter)
+     - model on block runs at ss_hot
+   * - SNDR at tt (stretch)
+     - at least 58 dB
+     - 57.0 dB, missed
+     - model
+   * - overloads at -1 dBFS, every corner
+     - none
+     - none
+     - model
+   * - -1 dBFS input over the quantizer's measured full scale
+     - at least 2 dB
+     - 4.92 to 5.03 dB
+     - model, on trip points from the transistors
+   * - mismatch samples at 53 dB or more, ss_cold
+     - 38 of 40
+     - 12 of 12 at 55.7 to 57.3 dB (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 12``
+       after the fix in ``doc/failures.rst``); 36 of the 37 that ran in the run of 8ae49bb
+     - model, each sample's own block runs
+   * - model mean code minus transistors', DC at plus and minus 0.4 V
+     - at most 1.5%
+     - 0 to 0.39%
+     - model against the whole modulator
+   * - DC error, 128 cycles after a 16-cycle start, every corner and four mismatch samples
+     - at most 2%
+     - 0.00 to 0.39%
+     - whole modulator
+   * - start-up
+     - at most 16 cycles
+     - 12 to 16 cycles
+     - whole modulator
+   * - analog power at tt, -1 dBFS sine
+     - at most 6 mW
+     - 3.55 mW
+     - whole modulator
+   * - OTA1 loop gain and phase margin, integration phase
+     - at least 50 dB and 60 deg
+     - 61.9 to 64.0 dB, 78.7 to 93.7 deg
+     - extracted OTA1
+   * - integrator 1 settling to 0.1%, ss_hot and ss_cold
+     - at most 22 ns
+     - 21.0 and 17.0 ns
+     - extracted integrator 1
+   * - DWA setup and hold slack, slow and fast corners, 5% derate; routing violations
+     - at least 0 ns; none
+     - 0.295 ns and 0.376 ns; none
+     - routed netlist, OpenROAD
+   * - DWA code-to-select delay at the slow corner
+     - at most 1 ns (the transistor runs' assumption)
+     - 0.705 ns
+     - routed netlist, OpenROAD
+   * - OTA1 headroom with its output at +0.7 V, ss_hot
+     - at least 50 mV
+     - -43.9 mV, missed
+     - extracted OTA1
+   * - resonator over the integration capacitance
+     - within 0.5% of 0.013
+     - -1.7%, missed
+     - extracted integrator 1's netlist
+
+How the model gets its figures
+------------------------------
+
+The model (``modulator/model.py``) runs the loop's difference equations sample by sample. Its figures
+come from short transistor runs on the netlist that signoff supplies at the same corner and mismatch
+sample (``modulator/blocks.py``), never from a number typed in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - integrator gains and poles, each DAC unit's weight, the resonator, the adder's three gains, offsets
+     - one open-loop charge-transfer run of integrator 1, integrator 2 and the adder with the real
+       clock phases and DAC drivers, 16 cycles fitted by least squares
+   * - comparator trip points
+     - the ladder and four comparators, each ramped in 2 mV steps over plus and minus 32 mV around its
+       threshold
+   * - sampling capacitances for kT/C
+     - read from the netlist, parasitics included
+   * - OTA noise
+     - ngspice .noise of each OTA in its integration-phase loop. It is an estimate, because ngspice has
+       no periodic noise analysis and its devices are silent in a transient
+
+SNDR is taken over 625 kHz from a coherent tone in bin 163 of 16384 points (198.97 kHz) with a Hann
+window, from the noise power averaged over four fixed phases of the tone. Note that the loop is chaotic:
+a change of a picovolt moves this figure by up to half a decibel, so the SNDR rows have about that much
+scatter between nearly equal circuits. The dc bench runs the model on the same DC input with its own
+block figures and prints the agreement with the transistors' mean code.
+
+Loss table
+----------
+
+The loss table of the model bench at ss_hot (commit 8ae49bb, ``loss_table.txt`` of that run) starts
+from the ideal loop and switches in one error at a time. The "share" column is the difference of two
+chaotic runs, which cannot resolve much below -70 dBc, so each additive error is also driven alone
+through the linear loop ("alone").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error switched in
+     - SNDR (dB)
+     - Share (dBc)
+     - Alone (dBc)
+   * - ideal loop
+     - 56.99
+     -
+     -
+   * - gains and poles
+     - 56.80
+     - -70.1
+     -
+   * - thresholds and offsets
+     - 57.05
+     - not seen
+     -
+   * - DAC unit mismatch
+     - 56.82
+     - -69.7
+     - -87.6
+   * - kT/C noise
+     - 57.14
+     - not seen
+     - -82.3
+   * - OTA noise (estimate)
+     - 57.14
+     - -90.6
+     - -73.2
+   * - DWA off, for comparison
+     - 55.15
+     -
+     - -58.5
+
+The OTA noise is the largest error. It is an estimate from .noise of each OTA in its integration-phase
+loop, integrated from 10 kHz to 10 GHz and counted as if it were white, so it is likely pessimistic.
+
+Plots
+-----
+
+The spectrum of one phase of 262144 points at -2 dBFS and ss_hot, from the model
+(``doc/model_records.rst``, ``make model-records``):
+
+.. image:: plots/model_spectrum_ss_hot.png
+
+SNDR against input level at tt and ss_hot, from the model (same record):
+
+.. image:: plots/model_sndr_level.png
+
+Integrator 1 as drawn (``doc/plots/layout.py`` from ``make layout``):
+
+.. image:: plots/integrator1_layout.png
+
+Changes from the published design
+---------------------------------
+
+The loop follows the 0.13 um fifth-order delayed feed-forward sigma-delta ADC paper, shrunk as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published
+     - Here
+     - Why
+   * - Order
+     - fifth, with resonators (section II.C)
+     - second, one resonator
+     - OSR 16 and 56 dB need only a second-order loop with a five-level quantizer
+   * - Band and clock
+     - 6.25 MHz at 100 MHz, OSR 8
+     - 625 kHz at 20 MHz, OSR 16
+     - a narrowband receiver's baseband
+   * - Quantizer
+     - 19-level, interpolating (section III.C)
+     - five-level, four comparators with coupling capacitors and preamplifiers reset to the crossed
+       ladder taps
+     - fewer comparators, a four-unit DAC that the DWA rotates in one AND-OR level, and pairs that stay
+       linear at the outer thresholds at 1.62 V
+   * - Gain after the quantizer (section II.B)
+     - e = 1.375 (0.8 Vpp quantizer against a 1.1 Vpp DAC)
+     - e = 2 (0.4 V quantizer full scale against 0.8 V)
+     - at 1.62 V the adder output and the comparator inputs need the smaller swing
+   * - DAC linearity (section III.C)
+     - DWA over 18 elements
+     - DWA over 4 elements
+     - kept, since it shapes the mismatch of the units out of the band
+   * - Process, supply and power
+     - 0.13 um, 52.5 mW at 100 MHz
+     - SKY130, 1.62 to 1.98 V, 3.55 mW analog at 20 MHz
+     - the target process and a tenth of the band
+
+Open items
+----------
+
+Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. The main
+ones are OTA1's headroom with its output at +0.7 V at ss_hot, the resonator's drawn value 1.7% under the
+plan, the CPU time of CI, and the integrator 2 fault that the DC test cannot see.

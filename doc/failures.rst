@@ -291,6 +291,15 @@ Characterisation run out of range in a mismatch sample
    equilibrium only when its capacitors match. Fix: a mismatch sample waits ten cycles before its fitted
    cycles start. Both samples then ran, with 56.4 and 56.7 dB.
 
+Integrator offsets walked the open-loop states out of range
+   In the clean-clone run of commit 8ae49bb, 3 of the 40 mismatch samples at ss_cold stopped with an output
+   0.43 to 0.73 V from vcm, and sample 32 gave 52.9 dB from a fit with the resonator at 0.0076. An
+   integrator 1 offset of a few millivolts a cycle walks x1, and x2 integrates that, so x2 reached 0.8 to
+   1.4 V within the 26 cycles of the run. Fix: the bench takes 0.5 of x1 and 0.1 of x2 off the input, a
+   leak that puts the nominal loop's poles at a radius of 0.78, and the input that is fitted includes it,
+   read at each stage's sampling instant. The first 12 samples at ss_cold then all ran, at 55.7 to 57.3 dB
+   (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 12``).
+
 Adder reset incomplete at ss_cold
    The charge-transfer run reads the adder's output difference at the end of phase 2, where its outputs are
    shorted. At ss_cold 7 to 10 mV rms is left (up to 27 mV), against 7 uV at tt, and the next y carries
@@ -301,7 +310,8 @@ Adder reset incomplete at ss_cold
    ``adder_rms_residual_v`` of every ``blocks.json``.
 
 Integrator poles above 1
-   The fits give integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of 0.9986 to 1.0044 over the
-   four corners (``signoff sim signoff/modulator.toml model --samples 0``), several standard errors above 1
-   in some corners. A leaky integrator would give a pole below 1. The cause is not found. The model takes
-   the figures as measured, and the loop stays stable with them.
+   Before the bench's leak, the fits gave integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of
+   0.9986 to 1.0044 over the four corners (``signoff sim signoff/modulator.toml model --samples 0``),
+   several standard errors above 1 in some corners, where a leaky integrator gives a pole below 1. With the
+   leak the states stay small, and at ss_cold the poles read 0.9984 and 0.9987 (the 12-sample run above),
+   so the drift of the open-loop states had biased them. The other corners were not rerun before this note.

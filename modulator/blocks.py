@@ -62,7 +62,12 @@ NOISE_START = 1e4
 NOISE_STOP = 1e10
 NOISE_POINTS = 20
 
-LOOP_NODES = ["x1p", "x1n", "x2p", "x2n", "vp", "vn"]
+LOOP_NODES = ["x1p", "x1n", "x2p", "x2n", "vp", "vn", "correction"]
+# The bench takes a little of x1 and x2 off the input, as a leak, so that integrator offsets do not
+# walk the open-loop states out of range. The applied input, correction included, is what is fitted.
+# With these gains the nominal loop's poles lie at a radius of 0.78.
+CORRECTION_X1 = 0.5
+CORRECTION_X2 = 0.1
 CODE_NODES = [f"q{index + 1}" for index in range(4)]
 ERROR_MARKERS = re.compile(r"(^|\W)(error|fatal|aborted|singular matrix|timestep too small)(\W|$)",
                            re.IGNORECASE)
@@ -160,8 +165,13 @@ def loop_deck(header, netlist, vdd, drive, netlist_text):
         high = [drive["selects"][0][unit] > 0] + [value > 0 for value in drive["selects"][:, unit]]
         selects.append(pwl([vdd if level else 0.0 for level in high], select_edges))
     sources = "\n".join(
-        f"v{name} {name}_source 0 {text}\nr{name} {name}_source {name} {SOURCE_OHMS}"
-        for name, text in inputs.items())
+        f"v{name} {name}_raw 0 {text}\nb{name} {name}_source {name}_raw v={sign}v(correction)/2\n"
+        f"r{name} {name}_source {name} {SOURCE_OHMS}"
+        for (name, text), sign in zip(inputs.items(), ("", "-")))
+    # Off in the operating point, where the feedback let ff_cold settle with its common modes near
+    # the rail.
+    sources += (f"\nbcorrection correction 0 v=time > 0 ? -{CORRECTION_X1}*(v(x1p)-v(x1n))"
+                f"-{CORRECTION_X2}*(v(x2p)-v(x2n)) : 0")
     sources += "\n" + "\n".join(
         f"vsel{unit} sel{unit}_source 0 {text}\nrsel{unit} sel{unit}_source sel{unit} {SOURCE_OHMS}"
         for unit, text in enumerate(selects))
@@ -496,6 +506,16 @@ def held_samples(table, cycles, offset=HOLD_OFFSET):
     return values
 
 
+def correction_at(table, cycles, offset):
+    """The bench's input correction once a cycle, at offset into each cycle."""
+    time = table["time"]
+    instants = offset + PERIOD * np.arange(cycles)
+    signal = table["v(correction)"]
+    if not np.all(np.isfinite(signal)):
+        raise MeasurementError("the input correction holds a value that is not a number")
+    return np.interp(instants, time, signal)
+
+
 def least_squares(columns, target, kept=None):
     """Coefficients of target against the columns, and the rms residual.
 
@@ -719,8 +739,13 @@ def characterise_with_checks(work, header, netlist, root, corner, vdd, temperatu
     swing = max(float(samples[f"{name}_swing"][kept].max()) for name in ("x1", "x2", "y"))
     if swing > SWING_LIMIT:
         raise MeasurementError(f"an OTA output went {swing:.3f} V from vcm, outside the linear range")
+    # Integrator 1 takes the input at the end of phase 1 and the adder at the end of the phase 2
+    # before, and the correction moves while the integrators settle in phase 2.
+    applied_u1 = drive["u1"] + correction_at(table, cycles, HOLD_OFFSET)
+    applied_u0 = drive["u0"] + np.concatenate(
+        [correction_at(table, 1, 0.0), correction_at(table, cycles - 1, RESET_OFFSET)])
     loop_figures = fit_loop(samples["x1"][kept], samples["x2"][kept], samples["y"][kept],
-                            drive["u1"][kept], drive["u0"][kept], drive["selects"][kept], residue)
+                            applied_u1[kept], applied_u0[kept], drive["selects"][kept], residue)
 
     thresholds = quantizer_thresholds(
         read_table(work / "quantizer.txt", ["time"] + [f"v({node})" for node in CODE_NODES]), vdd)

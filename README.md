@@ -49,92 +49,86 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
-Integrator 1 and OTA1 are now drawn, and every bench that holds them simulates their extraction. No
-clean-clone run of `.ci/run` has passed since then: the run of commit 8c8977e stopped on an error in the
-new coefficients bench after all its simulations had finished, and the run of the commit that mends it
-was not finished when this page was written. The figures of that run of 8c8977e, with integrator 1 and
-OTA1 from their extraction and every other block on the schematic, are:
+Every figure below comes from one clean-clone run of `.ci/run` on commit 8ae49bb (empty HOME, eight
+cores, 79.6 minutes of `make check`). That run ended SIGNOFF FAIL on `signoff/modulator.toml`: three of
+the 40 mismatch samples of the model stopped on the characterisation's linear-range guard, and the model
+fault then could not be judged at two corners. Both were mended after it (the open-loop block run now
+leaks a little of x1 and x2 off its input, see `doc/failures.rst`), and a 12-sample run at ss_cold then
+met every sample at 55.7 to 57.3 dB. The table is signoff's own summary (`spec/table.md` of that run),
+the worst value over the corners that each row names, and `doc/results_table.py` adds the Source column:
+whether the figure comes from the model, the schematic or an extracted layout. Signoff marks a row "on the
+schematic" whenever a block of its bench is still a schematic, which is true of every transistor bench
+here, so the Source column is the one that says what was simulated.
 
-| Row | Limit | Figures | Where |
-|---|---|---|---|
-| OTA1 loop gain (loop1, extracted OTA1) | at least 50 dB | 61.9 to 64.0 dB | ss_hot to ss_cold |
-| OTA1 phase margin, integration phase | at least 60 deg | 78.7 to 93.8 deg | ss_cold to tt |
-| OTA1 common-mode phase margin | at least 45 deg | 78.7 to 84.9 deg | ss_cold to ss_hot |
-| integrator 1 settling to 0.1% (extracted) | at most 22 ns | 21.0 ns, 17.0 ns | ss_hot, ss_cold |
-| DC error, 128 cycles after a 16-cycle start, every corner at plus and minus 0.4 V | at most 2% | 0.00 to 0.39% | all |
-| the same in four mismatch samples at tt | at most 2% | 0.00 to 0.78% | sample 1 worst |
-| the same at plus and minus 0.3 V at tt | at most 2% | 0.00% | tt |
-| start-up | at most 16 cycles | 11 to 15 cycles | ss_hot worst |
-| analog power, -1 dBFS sine | at most 6 mW | 3.55 mW | tt |
-| codes seen and element spread, -1 dBFS sine | at least 5, at most 1 | 5 and 0 | tt |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 57.136 | dB | ss_hot | 57.136 | 57.136 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 |  |  |  |  |  | not measured | model, on block runs with integrator 1 and OTA1 extracted |
+| model SNDR at -2 dBFS | at least 58 | 56.997 | dB | tt | 56.997 | 56.997 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
+| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 61.866 | dB | ss_hot | 61.866 | 63.974 | met on the schematic | extracted OTA1 |
+| first OTA, differential loop in the integration phase | at least 60 | 78.737 | deg | ss_cold | 78.737 | 93.733 | met on the schematic | extracted OTA1 |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.984 | ns | ss_hot | 16.983 | 20.984 | met on the schematic | extracted integrator 1, schematic loads |
+| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=-0.4 | 6.9389e-15 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same at every corner | at most 2 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same DC test in four mismatch samples | at most 2 | 0.39062 | % | tt vid=0.4 sample 2 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 16 | cycles | ss_hot vid=-0.4 | 12 | 16 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.5519 | mW | tt | 3.5519 | 3.5519 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| ota1_cm_phase_margin | at least 45 | 78.723 | deg | ss_cold | 78.723 | 84.933 | met on the schematic | extracted OTA1 |
+| ota2_phase_margin | at least 60 | 82.085 | deg | ss_cold | 82.085 | 109.56 | met on the schematic | schematic |
+| ota2_cm_phase_margin | at least 45 | 75.475 | deg | ff_cold | 75.475 | 83.01 | met on the schematic | schematic |
+| adder_phase_margin | at least 60 | 85.396 | deg | ff_cold | 85.396 | 103.23 | met on the schematic | schematic |
+| adder_cm_phase_margin | at least 45 | 77.685 | deg | ss_cold | 77.685 | 80.169 | met on the schematic | schematic |
+| dwa_bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| dwa_reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| dwa_setup_slack | at least 0 | 0.295 | ns | tt | 0.295 | 0.295 | met | routed netlist, OpenROAD |
+| dwa_hold_slack | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed netlist, OpenROAD |
+| dwa_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist, OpenROAD |
+| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.6744 | ns | ff_cold vid=0.4 | 0.6744 | 3.3899 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_third | at least 0.5 | 1.5563 | ns | tt vid=0.3 | 1.5563 | 1.5634 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| mean code minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dc_third_typical_negative | at most 2 | 6.9389e-15 | % | tt vid=-0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_sine | at least 0.5 | 1.6136 | ns | tt | 1.6136 | 1.6136 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 0.8125 | 1.1883 | met on the schematic | schematic |
+| worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 3 | mV | tt | 1 | 3 | met on the schematic | schematic |
+| latch rising edge to q, worst comparator and input | at most 1.5 | 1.3807 | ns | ss_cold | 1.3807 | 1.3807 | met on the schematic | schematic |
+| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.542 | ns | ff_cold | 0.542 | 1.5767 | met on the schematic | schematic |
+| ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.3857 | ns | ff_cold | 0.3857 | 0.6563 | met on the schematic | schematic |
+| ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.5004 | ns | ff_cold | 0.5004 | 1.634 | met on the schematic | schematic |
+| input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1356 | % | tt | -0.1356 | -0.1356 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -1.736 | % | tt | -1.736 | -1.736 | missed on the schematic | netlist capacitors, integrator 1 extracted |
+| integrator 2's sampling over its integration capacitor (plan 1) | at least -0.5, at most 0.5 | 0 | % | tt | 0 | 0 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| adder x1 branch over its feedback capacitor (plan 0.503) | at least -0.5, at most 0.5 | 0.07016 | % | tt | 0.07016 | 0.07016 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| adder x2 branch over its feedback capacitor (plan 0.208) | at least -0.5, at most 0.5 | 0.03078 | % | tt | 0.03078 | 0.03078 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| adder input branch over its feedback capacitor (plan 0.5) | at least -0.5, at most 0.5 | 0.07402 | % | tt | 0.07402 | 0.07402 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 79.349 | mV | ss_cold | 79.349 | 93.515 | met on the schematic | extracted OTA1 |
+| least Vds - Vdsat over OTA2's devices, outputs at vcm | at least 50 | 71.961 | mV | ff_cold | 71.961 | 86.232 | met on the schematic | schematic |
+| least Vds - Vdsat over the adder OTA's devices, outputs at vcm | at least 50 | 75.163 | mV | ss_cold | 75.163 | 89.948 | met on the schematic | schematic |
+| the same with OTA1's output at +0.7 V differential | at least 50 | -43.854 | mV | ss_hot | -43.854 | 88.324 | missed on the schematic | extracted OTA1 |
+| cycles whose selects at ph2dac differ from the expected rotation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| dwa_cosim_break_before_make | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| routed code-to-select delay of the DWA at the slow corner, which the transistor runs take as 1 ns | at most 1 | 0.705 | ns | tt | 0.705 | 0.705 | met | routed netlist, OpenROAD |
 
-The settling figures come from `signoff sim signoff/modulator.toml settling` on the extraction of commit
-f40ee85, which that run repeats. The 0.3 V points at the other corners are in `doc/dc_third_corners.rst`,
-and the crossing corners in `doc/crossings.rst`.
-
-The table below is the last one from a passing clean-clone run, on the schematic alone, and is kept
-until the next one passes.
-
-Every figure below comes from one `signoff run signoff/modulator.toml` in a clean clone (commit
-3812a97, through `.ci/run`, which ended SIGNOFF OPEN after 22 minutes of `make check`), simulated on the
-schematic with estimated wire loads. None comes from an extracted layout, since integrator 1 is not drawn
-yet, and none from the Python model, which is not written yet. The table is signoff's own summary
-(`spec/table.md` of that run): the worst value over the corners that each row names, with the corner
-where it fell.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 |  | dB |  |  |  | not measured |
-| model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 |  | samples |  |  |  | not measured |
-| how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 |  | dB |  |  |  | not measured |
-| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 |  |  |  |  |  | not measured |
-| model SNDR at -2 dBFS | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 58.803 | dB | ff_cold | 58.803 | 63.932 | met on the schematic |
-| first OTA, differential loop in the integration phase | at least 60 | 95.009 | deg | ff_cold | 95.009 | 109.53 | met on the schematic |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 18.278 | ns | ss_hot | 16.415 | 18.278 | met on the schematic |
-| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.78125 | % | tt vid=-0.4 | 0.78125 | 0.78125 | met on the schematic |
-| the same at every corner | at most 2 | 0.78125 | % | tt vid=-0.4 | 0 | 0.78125 | met on the schematic |
-| the same DC test in four mismatch samples | at most 2 | 1.1719 | % | tt vid=0.4 sample 3 | 0.39062 | 1.1719 | met on the schematic |
-| model mean code minus transistor mean code, in % of full scale | at most 1.5 |  | % |  |  |  | not measured |
-| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=-0.4 | 11 | 15 | met on the schematic |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.0754 | mW | tt | 3.0754 | 3.0754 | met on the schematic |
-| ota1_cm_phase_margin | at least 45 | 83.232 | deg | ss_cold | 83.232 | 87.403 | met on the schematic |
-| ota2_phase_margin | at least 60 | 84.493 | deg | ss_cold | 84.493 | 107.84 | met on the schematic |
-| ota2_cm_phase_margin | at least 45 | 75.427 | deg | ff_cold | 75.427 | 84.497 | met on the schematic |
-| adder_phase_margin | at least 60 | 84.411 | deg | ff_cold | 84.411 | 105.14 | met on the schematic |
-| adder_cm_phase_margin | at least 45 | 78.563 | deg | ff_cold | 78.563 | 79.458 | met on the schematic |
-| dwa_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| dwa_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| dwa_setup_slack | at least 0 |  | ns |  |  |  | not measured |
-| dwa_hold_slack | at least 0 |  | ns |  |  |  | not measured |
-| dwa_route_violations | at most 0 |  |  |  |  |  | not measured |
-| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
-| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.10273 | ns | ff_cold vid=0.4 | 0.10273 | 2.771 | missed on the schematic |
-| dac_select_margin_third | at least 0.5 | 1.3221 | ns | tt vid=0.3 | 1.3221 | 1.4764 | met on the schematic |
-| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic |
-| mean code minus the input, in % of full scale | at most 2 | 0.78125 | % | tt vid=-0.3 | 0.78125 | 0.78125 | met on the schematic |
-| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic |
-| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 1.0518 | 1.1883 | met on the schematic |
-| worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 3 | mV | tt | 1 | 3 | met on the schematic |
-| latch rising edge to q, worst comparator and input | at most 1.5 | 1.3807 | ns | ss_cold | 1.3807 | 1.3807 | met on the schematic |
-| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5364 | ns | ff_cold | 0.5364 | 1.5689 | met on the schematic |
-| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 96.105 | mV | ss_cold | 96.105 | 96.105 | met on the schematic |
-| ota2_headroom | at least 50 | 90.47 | mV | ss_cold | 90.47 | 90.47 | met on the schematic |
-| adder_headroom | at least 50 | 93.732 | mV | ss_cold | 93.732 | 93.732 | met on the schematic |
-| the same with OTA1's output at +0.7 V differential | at least 50 | 57.062 | mV | ss_cold | 57.062 | 57.062 | met on the schematic |
-| cycles whose selects at ph2dac differ from the expected rotation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dwa_cosim_break_before_make | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-
-The rows that are not met stand in `signoff/pending`: the model's rows (SNDR, stability, mismatch yield
-and the model's agreement with the transistors) and the DWA's OpenROAD flow are not built yet, and the
-select margin at ff_cold is 0.10 ns against 0.5 ns, though no select changes inside ph2dac at any corner. The
-design review and its coverage are in `doc/design_review.rst`, the design failures met so far in
-`doc/failures.rst`, the CPU time of each bench in `doc/cpu.rst` and the datasheet in
-`doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by `doc/plots/power_run.py`
-from the waveforms of that run's power bench, which needs matplotlib) shows the codes and the DWA's selects of the
-whole modulator at tt with a -1 dBFS sine.
+The rows that are not met stand in `signoff/pending` with their best figures and attempts: OTA1's
+headroom with its output at +0.7 V at ss_hot, the resonator's drawn value 1.7% under the plan, the
+integrator 2 fault that the DC test cannot see, the comparator flip at ss_cold, the 0.3 V points at the
+other corners (a make target, `doc/dc_third_corners.rst`), and the CPU time of CI. The design review
+and its coverage are in `doc/design_review.rst`, the design failures met so far in `doc/failures.rst`,
+the CPU time of each bench in `doc/cpu.rst`, the model's longer records in `doc/model_records.rst` and
+the datasheet in `doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by
+`doc/plots/power_run.py` from the waveforms of a power run, which needs matplotlib) shows the codes and
+the DWA's selects of the whole modulator at tt with a -1 dBFS sine.
 
 ![Codes and DWA selects of the power run](doc/plots/power_run.png)
 
