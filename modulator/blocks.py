@@ -40,6 +40,11 @@ RESET_OFFSET = 49.5e-9
 RESIDUE_FLOOR = 0.5e-3
 # the selects change where the DWA's do, after the latch and before ph2dac
 SELECT_EDGE = 27.5e-9
+# The bench takes a little of x1 and x2 off the input, as a leak, so that integrator offsets do not
+# walk the open-loop states out of range. The applied input, correction included, is what is fitted.
+# With these gains the nominal loop's poles lie at a radius of 0.78.
+CORRECTION_X1 = 0.5
+CORRECTION_X2 = 0.1
 # ideal states of the stimulus stay well inside the 0.7 V differential swing, which leaves room for offsets
 STIMULUS_STATE_LIMIT = 0.3
 STIMULUS_CANDIDATES = 256
@@ -63,11 +68,6 @@ NOISE_STOP = 1e10
 NOISE_POINTS = 20
 
 LOOP_NODES = ["x1p", "x1n", "x2p", "x2n", "vp", "vn", "correction"]
-# The bench takes a little of x1 and x2 off the input, as a leak, so that integrator offsets do not
-# walk the open-loop states out of range. The applied input, correction included, is what is fitted.
-# With these gains the nominal loop's poles lie at a radius of 0.78.
-CORRECTION_X1 = 0.5
-CORRECTION_X2 = 0.1
 CODE_NODES = [f"q{index + 1}" for index in range(4)]
 ERROR_MARKERS = re.compile(r"(^|\W)(error|fatal|aborted|singular matrix|timestep too small)(\W|$)",
                            re.IGNORECASE)
@@ -704,14 +704,14 @@ def _finite(value, where):
             raise MeasurementError(f"{where} is not finite")
 
 
-def characterise(work, header, netlist, root, corner, vdd, temperature_c, seed):
+def characterise(work, header, netlist, corner, vdd, temperature_c, seed):
     """Block figures at one corner and sample, also written to work/blocks.json."""
-    return characterise_with_checks(work, header, netlist, root, corner, vdd, temperature_c, seed)[0]
+    return characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed)[0]
 
 
-def characterise_with_checks(work, header, netlist, root, corner, vdd, temperature_c, seed):
+def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed):
     """The block figures, and the figures that only show how far to trust them."""
-    work, root = Path(work), Path(root)
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
     warmup = WARMUP_CYCLES if seed < 0 else SAMPLE_WARMUP_CYCLES
@@ -780,7 +780,7 @@ def main():
     try:
         figures, checks = characterise_with_checks(
             Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
-            environment["SIGNOFF_NETLIST"], Path.cwd(), environment["SIGNOFF_CORNER"],
+            environment["SIGNOFF_NETLIST"], environment["SIGNOFF_CORNER"],
             float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
             int(seed) if seed else -1)
     except (MeasurementError, OSError, KeyError, ValueError) as error:

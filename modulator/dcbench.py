@@ -133,8 +133,7 @@ def main():
     if not os.environ.get("SIGNOFF_SEED", ""):
         block_work = work / "blocks"
         block_work.mkdir(exist_ok=True)
-        block_figures = blocks.characterise(block_work, header, netlist, root,
-                                            os.environ["SIGNOFF_CORNER"], vdd,
+        block_figures = blocks.characterise(block_work, header, netlist, os.environ["SIGNOFF_CORNER"], vdd,
                                             float(os.environ["SIGNOFF_TEMP"]), -1)
         model_mean = model.mean_code_v(block_figures, vid, start=START, count=COUNT)
 

@@ -17,7 +17,7 @@ def main():
     # signoff leaves the seed empty outside the mismatch samples
     seed = os.environ.get("SIGNOFF_SEED", "")
     figures_of_blocks = blocks.characterise(
-        work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(), corner,
+        work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner,
         float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
         int(seed) if seed else -1)
 
