@@ -73,7 +73,7 @@ here, so the Source column is the one that says what was simulated.
 | mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=-0.4 | 6.9389e-15 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | the same at every corner | at most 2 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | the same DC test in four mismatch samples | at most 2 | 0.39062 | % | tt vid=0.4 sample 2 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | model against the transistors, integrator 1 and OTA1 extracted |
 | cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 16 | cycles | ss_hot vid=-0.4 | 12 | 16 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | supply, bias and reference power of the analog blocks | at most 6 | 3.5519 | mW | tt | 3.5519 | 3.5519 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | ota1_cm_phase_margin | at least 45 | 78.723 | deg | ss_cold | 78.723 | 84.933 | met on the schematic | extracted OTA1 |
