@@ -315,3 +315,11 @@ Integrator poles above 1
    several standard errors above 1 in some corners, where a leaky integrator gives a pole below 1. With the
    leak the states stay small, and at ss_cold the poles read 0.9984 and 0.9987 (the 12-sample run above),
    so the drift of the open-loop states had biased them. The other corners were not rerun before this note.
+
+One mismatch sample with a poor integrator 1 fit
+   In the clean-clone run of commit 0e6def6, mismatch sample 33 at ss_cold gave 50.3 dB: its integrator 1
+   fit left 4.3 mV rms against about 0.8 mV in the other samples, with the resonator at 0.038 and the pole
+   at 0.969. Every output stayed within 0.31 V of its common mode, so the states did not leave the range
+   that the fit assumes. Something in that sample's integrator 1 does not transfer charge linearly, or the
+   fit cannot separate its terms. The cause is not found. The other 39 samples of that run gave 53 dB or
+   more, so the yield row is met.
