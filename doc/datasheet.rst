@@ -95,8 +95,8 @@ extraction wherever a bench holds them.
      - model, on trip points from the transistors
    * - mismatch samples at 53 dB or more, ss_cold
      - 38 of 40
-     - 12 of 12 at 55.7 to 57.3 dB (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 12``
-       after the fix in ``doc/failures.rst``); 36 of the 37 that ran in the run of 8ae49bb
+     - 39 of 40 in the clean-clone run of 0e6def6, after the fix in ``doc/failures.rst`` (sample 33 gave
+       50.3 dB); 36 of the 37 that ran in the run of 8ae49bb
      - model, each sample's own block runs
    * - model mean code minus transistors', DC at plus and minus 0.4 V
      - at most 1.5%

@@ -54,7 +54,10 @@ cores, 79.6 minutes of `make check`). That run ended SIGNOFF FAIL on `signoff/mo
 the 40 mismatch samples of the model stopped on the characterisation's linear-range guard, and the model
 fault then could not be judged at two corners. Both were mended after it (the open-loop block run now
 leaks a little of x1 and x2 off its input, see `doc/failures.rst`), and a 12-sample run at ss_cold then
-met every sample at 55.7 to 57.3 dB. The table is signoff's own summary (`spec/table.md` of that run),
+met every sample at 55.7 to 57.3 dB. The clean-clone run of the mended commit 0e6def6 then ended SIGNOFF
+OPEN on both configurations after 83.7 minutes of `make check` (466 CPU-minutes), with 39 of the 40
+mismatch samples at 53 dB or more (sample 33 gave 50.3 dB, see `doc/failures.rst`), the model fault
+failing `stable_overloads`, and only the rows of `signoff/pending` open. The table is signoff's own summary (`spec/table.md` of that run),
 the worst value over the corners that each row names, and `doc/results_table.py` adds the Source column:
 whether the figure comes from the model, the schematic or an extracted layout. Signoff marks a row "on the
 schematic" whenever a block of its bench is still a schematic, which is true of every transistor bench
