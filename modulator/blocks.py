@@ -773,16 +773,22 @@ def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, 
                      "adder_memory": float(loop_figures["adder_memory"])}
 
 
-def main():
-    environment = os.environ
+def signoff_arguments(environment=os.environ):
+    """Header, netlist, corner, vdd, temperature and seed of a signoff run, in characterise's order.
+
+    signoff leaves the seed empty outside the mismatch samples, and -1 stands for that.
+    """
     seed = environment.get("SIGNOFF_SEED", "").strip()
+    return (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+            environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
+            float(environment["SIGNOFF_TEMP"]), int(seed) if seed else -1)
+
+
+def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        figures, checks = characterise_with_checks(
-            Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
-            environment["SIGNOFF_NETLIST"], environment["SIGNOFF_CORNER"],
-            float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
-            int(seed) if seed else -1)
+        figures, checks = characterise_with_checks(Path(os.environ["SIGNOFF_DIR"]),
+                                                   *signoff_arguments())
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         sys.exit(f"blocks: {error}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -130,11 +130,11 @@ def main():
     # The model runs on the blocks of this corner first, so that a failed run stops early. The
     # agreement is judged at the corners alone, so the mismatch samples leave it out to save time.
     model_mean = None
-    if not os.environ.get("SIGNOFF_SEED", ""):
+    arguments = blocks.signoff_arguments()
+    if arguments[5] < 0:
         block_work = work / "blocks"
         block_work.mkdir(exist_ok=True)
-        block_figures = blocks.characterise(block_work, header, netlist, os.environ["SIGNOFF_CORNER"], vdd,
-                                            float(os.environ["SIGNOFF_TEMP"]), -1)
+        block_figures = blocks.characterise(block_work, *arguments)
         model_mean = model.mean_code_v(block_figures, vid, start=START, count=COUNT)
 
     deck = work / "dc.sp"

@@ -13,20 +13,16 @@ LOSS_TABLE_CORNER = "ss_hot"
 def main():
     started = os.times()
     work = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    # signoff leaves the seed empty outside the mismatch samples
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    figures_of_blocks = blocks.characterise(
-        work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner,
-        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-        int(seed) if seed else -1)
+    arguments = blocks.signoff_arguments()
+    corner, seed = arguments[2], arguments[5]
+    figures_of_blocks = blocks.characterise(work, *arguments)
 
     results = model.figures(figures_of_blocks)
     for name in ("sndr_db", "overloads", "headroom_db", "mismatch_pass"):
         print(f"{name} = {results[name]:.6g}")
 
     # The loss table goes to the run's folder and log, not to the figures.
-    if corner == LOSS_TABLE_CORNER and not seed:
+    if corner == LOSS_TABLE_CORNER and seed < 0:
         table = model.loss_table(figures_of_blocks)
         (work / "loss_table.txt").write_text(table)
         print(table, file=sys.stderr)
