@@ -109,9 +109,8 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - ``make dc-third-corners`` runs the three points outside CI, and ``doc/dc_third_corners.rst``
-       records them. They are not in CI for CPU time, and the case stays in ``signoff/pending`` as
-       ``dc_third_corners``.
+     - The rows ``dc_third_corners`` and the DAC timing rows beside it run +0.3 V at ss_hot, ss_cold
+       and ff_cold in CI, and ``dc_third_typical`` and ``dc_third_typical_negative`` both polarities at tt.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
 resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, the shared input and DAC

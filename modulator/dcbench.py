@@ -1,10 +1,12 @@
 """DC test of the whole modulator on transistors, run by signoff as a command bench.
 
 It writes one deck around the corner's header and netlist, runs ngspice and prints
-error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap. The model then
-runs the same DC input on block figures measured at the same corner, for agreement_pct.
+error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap. At the
+specification's DC points the model then runs the same input on block figures measured at the same
+corner, for agreement_pct.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -27,6 +29,8 @@ SETTLE_OFFSET = 24e-9
 SETTLE_TOLERANCE = 0.01
 # DAC timing is judged once the supplies are up and the DWA is out of reset (130 ns)
 TIMING_START = 150e-9
+# the specification's DC points, half of full scale, where the model's agreement is judged
+AGREEMENT_VID = measure.FULL_SCALE / 2
 
 STATE_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.vp", "xdut.vn",
                "xdut.nbias", "xdut.pbias", "xdut.ncas", "xdut.pcas"]
@@ -119,6 +123,10 @@ def figures(table, vid, vdd):
     }
 
 
+def agreement_judged(vid, seed):
+    return seed < 0 and math.isclose(abs(vid), AGREEMENT_VID)
+
+
 def main():
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -128,10 +136,11 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     # The model runs on the blocks of this corner first, so that a failed run stops early. The
-    # agreement is judged at the corners alone, so the mismatch samples leave it out to save time.
+    # agreement is judged only at the corners and at the specification's DC points, so the mismatch
+    # samples and the points between DAC levels leave it out to save a block run each.
     model_mean = None
     arguments = blocks.signoff_arguments()
-    if arguments[5] < 0:
+    if agreement_judged(vid, arguments[5]):
         block_work = work / "blocks"
         block_work.mkdir(exist_ok=True)
         block_figures = blocks.characterise(block_work, *arguments)

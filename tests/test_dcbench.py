@@ -108,3 +108,11 @@ def test_selects_that_never_move_fail():
     table = quiet_table(code=2)
     with pytest.raises(MeasurementError):
         dcbench.figures(table, 0.8, VDD)
+
+
+def test_agreement_only_at_the_dc_points_of_a_corner():
+    assert dcbench.agreement_judged(0.4, -1)
+    assert dcbench.agreement_judged(-0.4, -1)
+    assert not dcbench.agreement_judged(0.3, -1)
+    assert not dcbench.agreement_judged(-0.3, -1)
+    assert not dcbench.agreement_judged(0.4, 2)
