@@ -70,12 +70,13 @@ xsrnn2 botn2 dacp2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsrnn3 botn3 dacp3 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * resonator, g = 0.013 of the four units
-* 2 fF/um2 times (w + 0.15)(l + 0.15) gives 12.6 fF, and the drawn wiring couples 0.6 to 0.9 fF more
-* between the top plates and the resonator's bottom plate, depending on where the capacitor lands;
-* this size gives g = 0.01277 on the extraction, and one step larger gives 0.01321
+* 2.42 x 2.41 um: 2 fF/um2 times (w + 0.15)(l + 0.15) is 13.16 fF, and the drawn capacitor adds
+* 0.97 fF (P) and 0.96 fF (N) between its plates, its bottom-plate wire on the lowest track and
+* shielded by vss from the top-plate riser; 14.13 fF against 0.013 of the 1087 fF that integrates
+* (four units and 56 fF of wiring) gives g = 0.01299 and 0.01300 on the extraction
 * x2 is crossed onto the units' top plates, so g x2 is subtracted
-xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
-xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
+xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
 xsrsp x2n botrp ph1d vdda vss switch_boot wmain=0.42
 xsrsn x2p botrn ph1d vdda vss switch_boot wmain=0.42
 * vcm switches are lvt transmission gates, because a single device is too slow at ss_cold

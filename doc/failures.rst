@@ -60,6 +60,33 @@ Cascode headroom set by resistors
    need 0.43 V of Vdsat together there and the swing leaves them 0.47 V, so no cascode bias can give
    both 50 mV. That needs OTA1's loads and cascodes resized, and stands in signoff/pending.
 
+OTA1 swing headroom out of reach by resizing OTA1 alone
+   Symptom: ota1_swing_headroom -43.9 mV at ss_hot and ss_hot_rc_low, -74.6 mV at ff_hot_1v62, against
+   50; tt 88.3, ss_cold 68.8, ff_cold 82.4, ss_cold_1v98 74.8, ff_cold_rc_high 81.6 mV (signoff sim,
+   ota_op, at the four corners, and on crossings/modulator.toml at the four crossings, at commit
+   ecc6504). At ss_hot with outp at 1.15 V and vdda at 1.62 V, the PMOS load (Vdsat 0.253 V) and the lvt
+   cascode (0.188 V) share 0.47 V. Cause: the cascode's source sits one Vsg above pcas (0.587 V at
+   ss_hot), so its margin at swing is pcas + (Vsg - Vdsat) - outp, and Vsg - Vdsat stays near the lvt
+   threshold (0.52 V against 0.55 V at ss_hot) at any size: 0.587 + 0.52 - 1.15 is -44 mV. A wider
+   cascode lowers its Vsg and hands the room to the load instead.
+   The load's Vdsat is set by pbias (1 uA/um at l = 2 um in cells/bias.spice). Both come from the bias.
+   Attempts, each a scratch sweep of ota1's schematic in the ota_op bench's ideal loops:
+   1. The PMOS cascodes, W 40 to 1920 um, L 0.35 to 1.5 um, finger widths 0.42 to 20 um: the cascode's
+      margin at swing stays between -39 and -167 mV at ss_hot (best -39 mV at 80/1, where the load has
+      13 mV and the rest point 32 mV); the margins' sum grows only to 103 mV at 960/1 and 115 mV at
+      1920/1 at ss_hot, and to 89 and 101 mV at ff_hot_1v62, under the 100 mV that two 50 mV margins need.
+   2. The PMOS loads at L 1 to 8 um on the same pbias: their Vdsat falls only from 0.282 to 0.233 V at
+      ss_hot, and the cascode's margin stays at -43 to -45 mV. Without the PMOS cascodes the gain would
+      be about gm 2.34 mS times 64 kohm, 44 dB, against 50 dB.
+   3. As a bound, the output cascodes' gate 0.2 V above pcas (an ideal source) with the loads' gate from
+      a diode at 0.5 uA/um (loads 200 um): 73 mV at ss_hot, 66 mV at ff_hot_1v62, but 50 mV at ss_cold
+      and 53 mV at ss_cold_1v98, since a fixed step does not follow the cascode's threshold. pcas cannot
+      move for every OTA, because it also sets the tail cascode, whose source device has 95 mV at ss_hot.
+   Not fixed: the row needs a cascode gate for the output cascodes about 0.15 to 0.2 V above pcas that
+   follows the lvt threshold, and a PMOS load gate at about half today's density, from the bias (a new
+   bias line and port) or from a bias branch inside OTA1; either is a plan change. Best figure: -43.9 mV
+   at ss_hot with the landed sizes, which are kept.
+
 Integrator 1 settled in 22.1 ns at ss_hot
    Once the settling bench held the fourth phase 2 until x1 came to rest, it gave 22.1 ns at ss_hot and
    17.4 ns at ss_cold against 22 ns (signoff sim, settling, ss_hot and ss_cold, at commit afc1f42). The old
@@ -119,13 +146,26 @@ Hysteresis of 6 to 7 mV
    latch loaded the StrongARM outputs unequally, depending on its state. Fix: inverter buffers and a NOR
    latch, which left 1 to 3 mV and no hysteresis.
 
-Resonator 7% high on the extraction
+Resonator 7% high on the extraction, then 1.7% low
    The coefficients bench gave g = 0.01389 on integrator 1's extraction, 6.9% over the plan, with the
    other ratios within 0.14% (signoff sim, coefficients, at commit 8c8977e). The drawn wiring couples
    about 0.9 fF between the units' top plates and the resonator's bottom plate, against a 13.4 fF
    capacitor. Resizing the capacitor gave -2.5%, -1.7%, +1.6% and +2.4% at 2.35, 2.36, 2.37 and 2.38 um,
    because the coupling jumps between about 0.6 and 0.9 fF as the capacitor's position moves with its
-   size. Not fixed: 2.36 um is kept, and the bottom-plate wire must be drawn away from the top plates.
+   size. The landed 2.36 um capacitor then gave -1.736% (signoff sim, coefficients, at commit ecc6504):
+   its extraction had 1.67 fF between topp and botrp and 1.27 fF between topn and botrn, besides the
+   12.6 fF capacitor. The drawn capacitor alone, with its plates brought up to met2, has 0.86 fF. The
+   rest came from the routing: each top-plate riser crossed its own side's bottom-plate track and ran
+   15 to 21 um beside the bottom-plate riser, and left-edge packing put botrp on the track at 41.0 um and
+   botrn at 35.4 um, so the two sides differed. Fix: each capacitor stands at the outer end of its
+   bottom plate's track with its top plate rising outside it (the negative one drawn mirrored), botrp
+   and botrn share the lowest track, and a vss column runs between the two risers. The couplings fell
+   to 1.315/1.229 fF from the move, 1.175/1.166 fF from the shared track and 0.942/0.934 fF from the
+   shield, and they now follow the size smoothly (0.968, 0.973, 0.978 fF at 2.41, 2.42, 2.43 um).
+   On the kit formula 0.013 of the 1087.7 and 1086.0 fF that integrate needs 13.17 fF of capacitor,
+   so it is 2.42 by 2.41 um: g = 0.012989 and 0.013001, -0.083% on the worse side (signoff extract and
+   signoff sim, coefficients). signoff run signoff/integrator1.toml passes DRC,
+   LVS, pex and the dropped_contact fault, and settling stays 21.0 ns at ss_hot and 17.0 ns at ss_cold.
 
 Coefficients bench refused at every corner
    The clean-clone run of commit 8c8977e stopped the spec check with an error on every coefficient row:

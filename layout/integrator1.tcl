@@ -146,7 +146,10 @@ proc group {kind body left top spec} {
 # MIM capacitor with both plates brought up to met2 above its top edge
 # The top plate is met4 over capm and the bottom plate is met3 with a met4 strip
 # on its right, so both rise on met4 and step down to met2 outside the plate.
-proc mim {name w l left top plus minus} {
+# With flip the cell is mirrored, so the bottom plate's strip is on its left and the
+# top plate rises to the right of it. A shield net gets a met2 column of its own
+# between the two risers, up to its track.
+proc mim {name w l left top plus minus {flip 0} {shield {}}} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
     dict set p l $l
@@ -156,6 +159,14 @@ proc mim {name w l left top plus minus} {
     set yc [expr {($y1 + $y2) / 2.0}]
     set x_top [expr {$x2 - 1.66 - $w / 2.0}]
     set x_bottom [expr {$x2 - 0.26}]
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+        lassign [put $name $left $top] x1 y1 x2 y2
+        set x_top [expr {$x1 + 1.66 + $w / 2.0}]
+        set x_bottom [expr {$x1 + 0.26}]
+    }
     # capm must keep 1.34 um from met3 of other nets
     set y_stack [expr {$top + 1.5}]
     rect metal4 [expr {$x_top - 0.2}] [expr {$yc + $l / 2.0 - 0.4}] [expr {$x_top + 0.2}] $y_stack
@@ -166,6 +177,9 @@ proc mim {name w l left top plus minus} {
         via2 $x $y_stack
         pin $net $x $y_stack below
     }
+    if {$shield ne {}} {
+        pin $shield [expr {($x_top + $x_bottom) / 2.0}] $y_stack below
+    }
     return [list $x1 $y1 $x2 [expr {$y_stack + 0.2}]]
 }
 
@@ -173,8 +187,10 @@ proc mim {name w l left top plus minus} {
 # Each net gets one met3 piece spanning its pins. Pieces share a track when they
 # do not overlap (left-edge packing), and tracks start at base. The quiet nets
 # come last, each on a track of its own with an empty one below it, to keep the
-# clocks off them.
-proc route {base {ports {}} {quiet {}}} {
+# clocks off them. The first nets are packed before all others, so that nets which
+# must sit at the same height on both sides, such as the resonator's bottom plates,
+# share the lowest track.
+proc route {base {ports {}} {quiet {}} {first {}}} {
     global pins track_y track_span
     array unset track_y
     array unset track_span
@@ -200,7 +216,8 @@ proc route {base {ports {}} {quiet {}}} {
     }
 
     set order [lsort -real -index 1 [lmap n [dict keys $span] {list $n {*}[dict get $span $n]}]]
-    set order [concat [lsearch -all -inline -not -regexp $order "^([join $quiet |]) "] \
+    set order [concat [lmap n $first {list $n {*}[dict get $span $n]}] \
+        [lsearch -all -inline -not -regexp $order "^([join [concat $quiet $first] |]) "] \
         [lmap n $quiet {list $n {*}[dict get $span $n]}]]
     set ends {}
     foreach item $order {
@@ -444,12 +461,17 @@ set row_top 19.0
 # Device row: positive side, common-mode loop, negative side
 # The negative side is the mirror image of the positive one, with source and
 # drain exchanged, so that both summing nodes see the same neighbours.
+# Each resonator capacitor stands at the outer end of its bottom plate's track,
+# with its top plate rising outside that track and a vss column between its two
+# risers, and the negative one is drawn mirrored, so both sides see the same
+# few tenths of a fF of wiring between the plates wherever the capacitor lands.
 set x 0.0
 set x [group nfet_01v8 vss $x $row_top {
     {xsrnp0 1 0.15 vrefn dacn0 botp0} {xsrnp1 1 0.15 vrefn dacn1 botp1}
     {xsrnp2 1 0.15 vrefn dacn2 botp2} {xsrnp3 1 0.15 vrefn dacn3 botp3}
     {xstopp 2 0.15 vcmi ph1 topp} {xssump 2 0.15 sump ph2 topp}
 }]
+lassign [mim xcrp 2.42 2.41 [expr {$x + 2.0}] $row_top topp botrp 0 vss] x1 y1 x
 set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
     {xsrcpn 0.42 0.15 vcm ph2d botrp}
 }]
@@ -458,7 +480,6 @@ set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
     {xsrpp2 4 0.35 vrefp dacpb2 botp2} {xsrpp3 4 0.35 vrefp dacpb3 botp3}
     {xsrcpp 0.42 0.35 vcm ph2db botrp}
 }]
-lassign [mim xcrp 2.36 2.36 [expr {$x + 2.0}] $row_top topp botrp] x1 y1 x
 
 # common-mode loop, bank nets prefixed with the instance name
 set x [group pfet_01v8 vdda [expr {$x + 2.0}] $row_top {
@@ -496,7 +517,6 @@ foreach {name w plus minus} {
     lassign [mim $name $w $w [expr {$x + 2.0}] $row_top $plus $minus] x1 y1 x
 }
 
-lassign [mim xcrn 2.36 2.36 [expr {$x + 2.0}] $row_top topn botrn] x1 y1 x
 set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
     {xsrcnp 0.42 0.35 botrn ph2db vcm}
     {xsrpn0 4 0.35 botn0 dacnb0 vrefp} {xsrpn1 4 0.35 botn1 dacnb1 vrefp}
@@ -505,6 +525,7 @@ set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
 set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
     {xsrcnn 0.42 0.15 botrn ph2d vcm}
 }]
+lassign [mim xcrn 2.42 2.41 [expr {$x + 2.0}] $row_top topn botrn 1 vss] x1 y1 x
 set x [group nfet_01v8 vss [expr {$x + 2.0}] $row_top {
     {xssumn 2 0.15 topn ph2 sumn} {xstopn 2 0.15 topn ph1 vcmi}
     {xsrnn0 1 0.15 botn0 dacp0 vrefn} {xsrnn1 1 0.15 botn1 dacp1 vrefn}
@@ -602,7 +623,7 @@ foreach side {left right} names {{xsinp0 xsinp1 xsinp2 xsinp3 xsrsp} {xsinn0 xsi
     }
 }
 
-lassign [route [expr {$row_top + 13.0}] {} {sump sumn topp topn x1p cmfb x1n}] tracks_top
+lassign [route [expr {$row_top + 13.0}] {} {sump sumn topp topn x1p cmfb x1n} {botrp botrn}] tracks_top
 set array_bottom [expr {$tracks_top + 2.0}]
 set array_top [expr {[cap_array $array_left $array_bottom] + $unit_h / 2.0}]
 set heights [dict create array $array_bottom array_dummy [expr {$array_bottom + $unit_h / 2.0}]]
