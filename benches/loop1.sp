@@ -68,9 +68,9 @@ xdn1 botn1 ph1 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xdn2 botn2 ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn3 botn3 ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* resonator, 12.6 fF on the top plates (about 13.2 fF with the drawn wiring), its bottom plate on vcm in ph2
-xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
-xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+* resonator, 13.2 fF on the top plates (about 14.1 fF with the drawn wiring), its bottom plate on vcm in ph2
+xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
+xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
 xrcp botrp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrcn botrn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -406,8 +406,8 @@ xd1n0 bot1n0 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xd1n1 bot1n1 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd1n2 bot1n2 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1n3 bot1n3 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcr1p top1p botr1p sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
-xcr1n top1n botr1n sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcr1p top1p botr1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
+xcr1n top1n botr1n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
 xr1p botr1p ph2 vcm1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr1n botr1n ph2 vcm1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the next stages sample x1 in phase 1, so their switches are open here
