@@ -250,3 +250,19 @@ comparator and noise runs, so its span above undercounts its CPU time a little, 
 two threads. The model runs come first in the queue, because the specification's rows come first, so the
 long dc runs start about 28 minutes into the spec check. Against 200 CPU-minutes and 30 minutes, the
 shortfall stands in ``signoff/pending`` as ``ci_time``.
+
+Clock generator in transistors
+------------------------------
+
+The kit netlists every finger of a standard cell as its own device, so the clock generator holds 212 of
+the modulator's 1,070 transistors. We tried it with each gate written as one NMOS and one PMOS instance
+a position, the fingers in ``nf`` and the kit cells' widths, so that the phases keep their timing. On a
+1.5 us piece of the dc deck at tt and +0.3 V (plain ngspice on the deck that signoff wrote at commit
+ecc6504, both runs at once, the probe without junction areas) the kit cells took 23,674 Newton
+iterations, 3,916 accepted points and 130 s of analysis, and the transistors 25,560, 4,114 and 124 s. An
+iteration was 11% cheaper, but the edges moved and the run took more steps. The whole 144-cycle dc run
+at tt and +0.3 V with the transistor generator (junction areas included) took 15.8 CPU-minutes against
+16.0 for the kit cells, with other runs on the machine, 20,114 data rows against 19,183, and the same
+start-up (13 cycles), one code step of the mean away (0.39% against 0.00%), and a select margin of
+1.59 ns against 1.56 ns (``signoff sim``, dc, tt, vid=0.3). A saving of 4% at most is not worth a new clock
+generator and its checks, so the kit cells stay, and the attempt is counted under ``ci_time``.

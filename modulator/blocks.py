@@ -36,7 +36,8 @@ HOLD_OFFSET = 24.5e-9
 INPUT_EDGE = 12e-9
 # end of phase 2, where the adder's outputs should be shorted together
 RESET_OFFSET = 49.5e-9
-# a smaller reset residue is solver noise, and fitting it would only add a free coefficient
+# A reset residue that varies less than this is solver noise, and fitting it would only add a free
+# coefficient. Its constant part is the adder offset's column, so only the variation is compared.
 RESIDUE_FLOOR = 0.5e-3
 # the selects change where the DWA's do, after the latch and before ph2dac
 SELECT_EDGE = 27.5e-9
@@ -570,7 +571,7 @@ def fit_loop(x1, x2, y, u1, u0, selects, residue):
         np.linalg.inv(matrix.T @ matrix)[6, 6])
     second, second_rms = least_squares([x2[now], x1[now], ones], x2[later])
     adder_columns = [x1, x2, u0, np.ones(x1.size)]
-    if np.sqrt(np.mean(residue ** 2)) > RESIDUE_FLOOR:
+    if np.std(residue) > RESIDUE_FLOOR:
         adder_columns.append(residue)
     adder, adder_rms = least_squares(adder_columns, y, kept=4)
     return {

@@ -82,6 +82,16 @@ def test_reset_residue_below_the_floor_is_not_fitted():
     assert found["adder"]["x1_gain"] == pytest.approx(ADDER["x1_gain"], rel=1e-6)
 
 
+def test_constant_reset_residue_is_left_to_the_offset():
+    drive = blocks.stimulus()
+    x1, x2, y, residue = linear_loop(drive)
+    steady = np.full(residue.size, 2e-3) + 1e-6 * np.sign(residue)
+    found = fit(drive, x1, x2, y + 0.9 * steady, steady)
+    assert found["adder_memory"] == 0.0
+    assert found["adder"]["offset_v"] == pytest.approx(ADDER["offset_v"] + 1.8e-3, rel=1e-3)
+    assert found["adder"]["x2_gain"] == pytest.approx(ADDER["x2_gain"], rel=1e-4)
+
+
 def test_fit_reports_its_residual():
     drive = blocks.stimulus()
     x1, x2, y, residue = linear_loop(drive)
