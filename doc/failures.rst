@@ -302,12 +302,22 @@ Integrator offsets walked the open-loop states out of range
 
 Adder reset incomplete at ss_cold
    The charge-transfer run reads the adder's output difference at the end of phase 2, where its outputs are
-   shorted. At ss_cold 7 to 10 mV rms is left (up to 27 mV), against 7 uV at tt, and the next y carries
-   0.99 of it (same runs). The lvt output-short switches of 2 um with the comparators' 1.6 pF of coupling
-   decay with a time constant of about 15 to 18 ns there. It is a quantizer-input error, shaped like the
-   quantization noise, and the dc runs at ss_cold meet their rows with it. Not fixed yet: the fit takes it
-   as an extra term so that the adder gains come out unbiased, and its size stays in
-   ``adder_rms_residual_v`` of every ``blocks.json``.
+   shorted, and the next y carries 0.99 of what is left there. At ss_cold the nominal run left 5.8 mV rms,
+   and mismatch samples 1 to 4 left 6.8, 19.2, 24.5 and 21.2 mV (signoff sim, model, ss_cold,
+   ``--samples 4``, commit ecc6504), against 7 uV at tt. Two causes add up. The lvt short of 2 um sits at the
+   0.8 V output common mode, where both of its devices are nearly off at 1.62 V and -40 C, so the difference
+   decayed with about 16 ns and was not gone by the end of the phase. And in phase 2 the OTA runs open loop
+   with both summing nodes on vcmi, so it drives its offset current into the short. In the samples that
+   static part was most of the residue, for example -24 mV in every cycle of sample 3.
+
+   Fix: the short is bootstrapped (switch_boot, 4 um), one switch from each side so that the kick of their
+   boot capacitors is common-mode. At ss_cold the residue is now 0.018 mV nominal and 0.04, 0.26, 0.40 and
+   0.28 mV in samples 1 to 4 (same run at commit 0fc7e7a), and 0.0016 mV at tt, 0.016 mV at ss_hot and
+   0.0015 mV at ff_cold (signoff sim, model, ``--samples 0``). What the samples keep is the offset current's
+   static part, a constant that the fit's offset takes. The adder fit's residual at ss_cold fell from 5.7 mV
+   to 0.08 mV. Samples 12, 22 and 24, run as scratch copies of the model's loop deck with the sample's seed,
+   gave 17.7, 22.3 and 29.8 mV before and 0.22, 0.28 and 0.37 mV after. A first try with 2 um switches
+   (scratch, same deck) left 0.76 mV in sample 3, too close to 1 mV, so the width was doubled.
 
 Integrator poles above 1
    Before the bench's leak, the fits gave integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of
