@@ -15,11 +15,13 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     arguments = blocks.signoff_arguments()
     corner, seed = arguments[2], arguments[5]
-    figures_of_blocks = blocks.characterise(work, *arguments)
+    figures_of_blocks, checks = blocks.characterise_with_checks(work, *arguments)
 
     results = model.figures(figures_of_blocks)
     for name in ("sndr_db", "overloads", "headroom_db", "mismatch_pass"):
         print(f"{name} = {results[name]:.6g}")
+    # what the adder's phase-2 reset leaves for the next decision, from the same block run
+    print(f"adder_reset_residue_mv = {1e3 * checks['adder_reset_residue']:.6g}")
 
     # The loss table goes to the run's folder and log, not to the figures.
     if corner == LOSS_TABLE_CORNER and seed < 0:
