@@ -62,9 +62,9 @@ eb br 0 b 0 1
 xrep dr gr sr br sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={0.145*w} as={0.145*w} pd={w} ps={w}
 .ends vdsat_pfet_lvt
 
-* Sizes follow ota1.
+* Sizes follow ota1. Its loads and PMOS cascodes sit on gates of its own.
 .subckt ota1_margins inp inn outp outn cmfb tail0 tail foldp foldn topp topn
-+ nbias ncas pbias pcas vdda vss
++ nbias ncas pbias pcas vdda vss load_gate cascode_gate
 xt tail0 pbias vdda vdda vdsat_pfet w=480 l=2 nf=24
 xtc tail pcas tail0 vdda vdsat_pfet_lvt w=768 l=1 nf=24
 xip foldn inp tail tail vdsat_pfet_lvt w=150 l=0.5 nf=12
@@ -75,10 +75,10 @@ xcp foldp cmfb vss vss vdsat_nfet w=48 l=1 nf=4
 xcn foldn cmfb vss vss vdsat_nfet w=48 l=1 nf=4
 xncp outp ncas foldp vss vdsat_nfet w=40 l=0.5 nf=8
 xncn outn ncas foldn vss vdsat_nfet w=40 l=0.5 nf=8
-xpcp outp pcas topp vdda vdsat_pfet_lvt w=160 l=1 nf=8
-xpcn outn pcas topn vdda vdsat_pfet_lvt w=160 l=1 nf=8
-xpp topp pbias vdda vdda vdsat_pfet w=100 l=2 nf=8
-xpn topn pbias vdda vdda vdsat_pfet w=100 l=2 nf=8
+xpcp outp cascode_gate topp vdda vdsat_pfet_lvt w=160 l=0.5 nf=8
+xpcn outn cascode_gate topn vdda vdsat_pfet_lvt w=160 l=0.5 nf=8
+xpp topp load_gate vdda vdda vdsat_pfet w=200 l=1 nf=10
+xpn topn load_gate vdda vdda vdsat_pfet w=200 l=1 nf=10
 .ends ota1_margins
 
 * Sizes follow ota_integrator.
@@ -121,13 +121,13 @@ xpn topn pbias vdda vdda vdsat_pfet w=62.5 l=2 nf=8
 
 * margin replicas of each OTA
 xm1 in1p in1n o1p o1n cm1 xota1.tail0 xota1.tail xota1.foldp xota1.foldn xota1.topp xota1.topn
-+ nbias ncas pbias pcas vdda vss ota1_margins
++ nbias ncas pbias pcas vdda vss xota1.load_gate xota1.cascode_gate ota1_margins
 xm2 in2p in2n o2p o2n cm2 xota2.tail0 xota2.tail xota2.foldp xota2.foldn xota2.topp xota2.topn
 + nbias ncas pbias pcas vdda vss integrator_margins size=0.5
 xma inap inan oap oan cma xotaa.tail0 xotaa.tail xotaa.foldp xotaa.foldn xotaa.topp xotaa.topn
 + nbias ncas pbias pcas vdda vss adder_margins
 xms insp insn osp osn cms xotas.tail0 xotas.tail xotas.foldp xotas.foldn xotas.topp xotas.topn
-+ nbias ncas pbias pcas vdda vss ota1_margins
++ nbias ncas pbias pcas vdda vss xotas.load_gate xotas.cascode_gate ota1_margins
 
 .csparam swing={swing}
 
