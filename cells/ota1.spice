@@ -30,7 +30,7 @@ xmpn topn load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=3
 
 * load gate
 xmbl load_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, at the folding sinks' density
-xmld load_gate load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4.17 l=1 ad=1.209 as=1.209 pd=8.92 ps=8.92 $ 1/48 of a load, which then carries 110 uA at tt as it did on pbias
+xmld load_gate load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4.17 l=1 ad=1.209 as=1.209 pd=8.92 ps=8.92 $ 1/48 of a load's width, for 110 uA a load at tt
 
 * output cascode gate
 * The replica xmrt is 1.5 times as wide as the load diode at the same current, so it sits in
@@ -38,7 +38,7 @@ xmld load_gate load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4.17 l=1 ad=1.209 a
 * adds the step that each load keeps over its Vdsat, and both terms follow the devices.
 xmbc cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, as xmbl
 xmrt replica load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 1.5 times xmld
-xmrd replica cascode_gate cascode_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 6.6 times the cascodes' density
+xmrd replica cascode_gate cascode_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ about 7 times the cascodes' density
 
 * decoupling, new gates to vdda
 xcl load_gate vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -82,10 +82,30 @@ OTA1 swing headroom out of reach by resizing OTA1 alone
       a diode at 0.5 uA/um (loads 200 um): 73 mV at ss_hot, 66 mV at ff_hot_1v62, but 50 mV at ss_cold
       and 53 mV at ss_cold_1v98, since a fixed step does not follow the cascode's threshold. pcas cannot
       move for every OTA, because it also sets the tail cascode, whose source device has 95 mV at ss_hot.
-   Not fixed: the row needs a cascode gate for the output cascodes about 0.15 to 0.2 V above pcas that
-   follows the lvt threshold, and a PMOS load gate at about half today's density, from the bias (a new
-   bias line and port) or from a bias branch inside OTA1; either is a plan change. Best figure: -43.9 mV
-   at ss_hot with the landed sizes, which are kept.
+   These left the row needing a cascode gate for the output cascodes about 0.15 to 0.2 V above pcas
+   that follows the lvt threshold, and a PMOS load gate at about half today's density.
+   Fix: OTA1 makes both gates itself, from nbias, and the tail stays on pbias and pcas. Two 3 uA sinks
+   at the folding sinks' density feed a load diode and a replica branch. The loads are 200 by 1 um on
+   the diode's gate, a quarter of pbias's current per square, so their Vdsat at full swing falls from
+   0.253 to 0.144 V at ss_hot. The replica is a load copy 1.5 times as wide as the diode, at the same
+   current, so it sits in triode at 0.61 to 0.75 of its Vdsat. An lvt diode about 7 times denser than the
+   output cascodes hangs from it and gives their gate. Each load then keeps its triode depth plus the
+   diode's step, and the cascode gets the rest of the swing. The cascodes are 160 by 0.5 um (Vdsat
+   0.140 V at ss_hot), and both new gates are decoupled to vdda by 15 um MIM capacitors drawn over the
+   tail. On the extraction at commit 2662544, ota1_swing_headroom is 90.4 mV at tt, 74.4 at ss_hot, 79.3
+   at ss_cold, 86.2 at ff_cold, 78.1 at ss_cold_1v98, 81.3 at ff_hot_1v62, 74.2 at ss_hot_rc_low and 85.4
+   at ff_cold_rc_high. The least device at swing is the low side's NMOS cascode at 85 C and 1.62 V and a
+   folding sink or the tail source elsewhere, and the PMOS load and cascode keep at least 80.6 and 82.7 mV (signoff sim, ota_op, at the four corners, and on
+   crossings/modulator.toml at the four crossings). ota1_headroom at rest is 78.1 to 94.8 mV. In loop1
+   the gain falls from 62.2 to 60.2 dB at tt (60.0 dB at ss_hot), and the margins stay at 79.3 to
+   93.6 degrees, 80.6 to 85.5 in common mode. Settling is 21.0 ns at ss_hot and 17.0 ns at ss_cold, as
+   before. OTA1 draws 1.387 mW at tt with its outputs at vcm, against 1.391 mW before.
+   On the way, scratch sweeps of the schematic in the ota_op bench's loops showed two misses. With
+   11 uA in each new branch the loads ran at 113 uA, as on pbias, and OTA1 drew 1.43 mW at tt, over its
+   1.4 mW. With a replica only 1.15 times as wide as its diode, the replica sat just out of triode at
+   l = 1 um, and the loads' margin at swing spread from 76 mV at ss_hot to 132 mV at ff_cold. Hence the
+   3 uA branches, the 1.5 ratio and the widths chosen by simulation, because the narrow diode does not
+   mirror in its width ratio (a 1/48 diode gives loads of 110 uA at tt from 3 uA).
 
 Integrator 1 settled in 22.1 ns at ss_hot
    Once the settling bench held the fourth phase 2 until x1 came to rest, it gave 22.1 ns at ss_hot and
