@@ -1,7 +1,7 @@
 """DC test of the whole modulator on transistors, run by signoff as a command bench.
 
-It writes one deck around the corner's header and netlist, runs ngspice and prints
-error_pct, startup_cycles, sel_change_in_ph2dac, sel_margin_ns and dac_overlap. At the
+It writes one deck around the corner's header and netlist, runs ngspice and prints error_pct,
+startup_cycles, sel_change_in_ph2dac, sel_margin_ns, dac_overlap and late_decisions. At the
 specification's DC points the model then runs the same input on block figures measured at the same
 corner, for agreement_pct.
 """
@@ -29,6 +29,11 @@ SETTLE_OFFSET = 24e-9
 SETTLE_TOLERANCE = 0.01
 # DAC timing is judged once the supplies are up and the DWA is out of reset (130 ns)
 TIMING_START = 150e-9
+# The comparators decide once the latch clock rises with the bench clock's fall at 25 ns, within
+# their 1.5 ns and the latch buffer's delay. An output that moves outside this window is a wrong
+# decision, which a mean code can hide.
+DECISION_OPENS = 25e-9
+DECISION_CLOSES = 27.5e-9
 # the specification's DC points, half of full scale, where the model's agreement is judged
 AGREEMENT_VID = measure.FULL_SCALE / 2
 
@@ -72,7 +77,7 @@ def table_codes(table, vdd):
 
 
 def dac_timing(table, vdd):
-    """Select changes inside ph2dac, least select lead and DAC switch overlaps, after reset."""
+    """Select changes inside ph2dac, least select lead, DAC switch overlaps and late decisions."""
     late = table["time"] >= TIMING_START
     time = table["time"][late]
     threshold = vdd / 2
@@ -93,10 +98,14 @@ def dac_timing(table, vdd):
                                           after_reset(f"xdut.dacn{unit}"), pmos_on, nmos_on)
         overlaps += measure.overlap_count(time, after_reset(f"xdut.dacnb{unit}"),
                                           after_reset(f"xdut.dacp{unit}"), pmos_on, nmos_on)
+    codes = [after_reset(node) for node in CODE_NODES]
+    stray = measure.changes_outside(time, codes, threshold, PERIOD, DECISION_OPENS, DECISION_CLOSES,
+                                    TIMING_START)
     return {
         "sel_change_in_ph2dac": changes,
         "sel_margin_ns": margin * 1e9,
         "dac_overlap": overlaps,
+        "late_decisions": stray,
     }
 
 

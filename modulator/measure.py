@@ -124,6 +124,18 @@ def least_lead(time, gate, signals, threshold, window):
     return float(min(leads))
 
 
+def changes_outside(time, signals, threshold, period, opens, closes, start):
+    """Threshold crossings after start that fall outside [opens, closes) of their cycle."""
+    time, signals = _checked(time, *signals)
+    count = 0
+    for signal in signals:
+        level = signal > threshold
+        crossed = time[np.nonzero(level[1:] != level[:-1])[0] + 1]
+        phase = np.mod(crossed[crossed >= start], period)
+        count += int(np.count_nonzero((phase < opens) | (phase >= closes)))
+    return count
+
+
 def overlap_count(time, first, second, first_on, second_on):
     """Spans in which both are on; each *_on maps a signal to a bool array."""
     time, (first, second) = _checked(time, first, second)

@@ -116,3 +116,15 @@ def test_agreement_only_at_the_dc_points_of_a_corner():
     assert not dcbench.agreement_judged(0.3, -1)
     assert not dcbench.agreement_judged(-0.3, -1)
     assert not dcbench.agreement_judged(0.4, 2)
+
+
+def test_decision_outside_its_window_is_counted():
+    table = quiet_table()
+    time = table["time"]
+    # a flip early in phase 2, undone by the next decision, and a decision in its window
+    flipped = (time >= 70 * PERIOD + 28.9e-9) & (time < 71 * PERIOD + 26e-9)
+    table["v(q4)"] = np.where(flipped, VDD, table["v(q4)"])
+    decided = (time >= 90 * PERIOD + 26e-9) & (time < 91 * PERIOD + 26e-9)
+    table["v(q1)"] = np.where(decided, 0.0, table["v(q1)"])
+    assert dcbench.figures(table, 0.4, VDD)["late_decisions"] == 1
+    assert dcbench.figures(quiet_table(), 0.4, VDD)["late_decisions"] == 0

@@ -93,6 +93,25 @@ def test_changes_while_high():
     assert measure.changes_while_high(time, gate, [moving, quiet], 0.9) == 1
 
 
+def test_changes_outside_their_window_after_start():
+    period = 50e-9
+    time = np.arange(0, 10 * period, 0.1e-9)
+
+    def edges(*moments):
+        return np.sum([time >= moment for moment in moments], axis=0) % 2 * 1.0
+
+    decided = edges(1 * period + 26e-9, 3 * period + 25.5e-9, 4 * period + 27e-9)
+    stray = edges(6 * period + 30e-9, 7 * period + 26e-9)
+    early = edges(0.2 * period, 0.4 * period)
+    assert measure.changes_outside(time, [decided], 0.5, period, 25e-9, 27.5e-9, period) == 0
+    assert measure.changes_outside(time, [decided, stray], 0.5, period, 25e-9, 27.5e-9, period) == 1
+    assert measure.changes_outside(time, [stray, decided], 0.5, period, 25e-9, 27.5e-9, period) == 1
+    assert measure.changes_outside(time, [early], 0.5, period, 25e-9, 27.5e-9, period) == 0
+    assert measure.changes_outside(time, [early], 0.5, period, 25e-9, 27.5e-9, 0.0) == 2
+    with pytest.raises(MeasurementError):
+        measure.changes_outside(time, [np.full(time.size, np.nan)], 0.5, period, 25e-9, 27.5e-9, 0.0)
+
+
 def test_overlap_count():
     time = np.linspace(0, 10, 11)
     pmos_gate = np.array([1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 0, 1.8, 1.8])
