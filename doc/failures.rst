@@ -199,12 +199,54 @@ Comparator output flips early in phase 2 at ss_cold
    At ss_cold a comparator output changed about 0.3 ns after ph2 rose, long after its decision, in one to
    three cycles of 128 (signoff sim, dc, ss_cold, plus and minus 0.4 V, and scratch runs at +0.3 V). In
    one cycle vp - vn was 0.231 V at the latch edge, the code was +1, and q4 rose at 28.9 ns to give +2.
-   The DWA then moved the selects, and at +0.3 V, with the 2 ns step and 0.5 ns logic delay of an
-   earlier attempt, one select changed 0.36 ns after ph2dac rose. The flips came with several solver settings and never at tt. The cause is not found yet.
-   A suspect is the join switch of the preamplifier, which opens up to 1.5 ns after ph2 rises at
-   ss_cold while the equalizer closes and the adder's reset step arrives through the coupling
-   capacitors, all with the StrongARM latch still evaluating. Not fixed. It stands in signoff/pending,
-   and the select margin rows show how close it comes to ph2dac.
+   On the netlist of commit 3812a97, scratch copies of the dc deck at ss_cold gave one flip in 144 cycles
+   at +0.4 V and six at +0.3 V, every one 28.91 to 28.97 ns into its cycle, where ph2 crosses mid-supply
+   at 28.44 ns.
+
+   The flips come from the solver, not from the circuit. Each one lies inside a single time step of 0.43
+   to 0.46 ns that takes ph2 from about 0.9 V to its top (28.47 to 28.93 ns, for example). Before that
+   step the StrongARM latch had regenerated fully, with its outputs within 10 mV of the rails 2.9 ns after
+   the latch edge, and the preamplifier outputs favoured the held state by 0.1 to 0.7 V before and after it.
+   vddd stayed between 1.6194 and 1.6202 V over the whole run, the SR latch's inputs moved only after the
+   StrongARM outputs had swapped, and the join switch was still closed, so neither supply bounce, a weak
+   regeneration, the SR latch nor the join switch's late opening is the cause. In one cycle comparators 1,
+   2 and 4 flipped in the same step, each against its own preamplifier. Comparator 4 alone, driven by the
+   terminal waveforms of a flipping cycle as the whole run recorded them, held its state both with a 10 ps
+   step and with steps of about 0.85 ns across the edge (scratch, ss_cold).
+
+   The same deck at +0.3 V was rerun with one setting changed each time (scratch, ss_cold, 144 cycles).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Flips
+        - CPU time
+      * - as it was (1 ns maximum step, bypass on)
+        - 6
+        - 12.8 min
+      * - bypass off
+        - 3
+        - 21.5 min
+      * - 0.25 ns maximum step
+        - 0
+        - 17.8 min
+      * - chgtol of 1e-16
+        - 0
+        - 46.4 min
+
+   The latch nodes carry only a few femtocoulombs, under the default charge tolerance of 10 fC, so the
+   truncation-error check most likely cannot see a step in which the Newton iteration settles in the
+   latch's other state, and the step is kept. The tighter tolerance makes the solver cross the edge in
+   steps of 30 to 70 ps, which fits that reading.
+
+   On the current netlist, with integrator 1 extracted, no output changed after its decision: every
+   change came 25.95 to 26.27 ns into its cycle (signoff sim, dc, ss_cold, plus and minus 0.4 V, and a
+   scratch run at +0.3 V). In the scratch run the longest step during ph2's rise was 0.31 ns, against
+   0.43 to 0.46 ns in the flipping cycles. Not fixed in the comparator, because its circuit does not
+   flip. The flip can come back whenever a change elsewhere lengthens the steps at the ph2 edge, until
+   the whole-modulator decks take a maximum step of 0.25 ns or less. On the current netlist that step
+   took 35.5 CPU-minutes against 16.5 for the scratch run at +0.3 V, with the same mean code (0.300 V).
 
 Select margin of 0.1 ns at ff_cold
    The clean-clone signoff run gave dac_select_margin 0.10 ns at ff_cold and +0.4 V, in the fourth cycle,
