@@ -307,6 +307,10 @@ Comparator output flips early in phase 2 at ss_cold
    flip. The flip can come back whenever a change elsewhere lengthens the steps at the ph2 edge, until
    the whole-modulator decks take a maximum step of 0.25 ns or less. On the current netlist that step
    took 35.5 CPU-minutes against 16.5 for the scratch run at +0.3 V, with the same mean code (0.300 V).
+   That doubles the cost of CI's longest runs, so the step stays at 1 ns and the dc bench counts instead
+   every comparator output change outside 25 to 27.5 ns of its cycle after reset, as late_decisions,
+   with a row at every dc point. On the flipping scratch runs above it counts 6 (as it was), 5 (bypass
+   off) and 1 (+0.4 V), and 0 on every run of the current netlist.
 
 Select margin of 0.1 ns at ff_cold
    The clean-clone signoff run gave dac_select_margin 0.10 ns at ff_cold and +0.4 V, in the fourth cycle,
