@@ -50,8 +50,8 @@ xcfp sump vn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xcfn sumn vp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xsrstp sump ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrstn sumn ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsshp vp vn ph2 vdda vss switch_boot wmain=4
-xsshn vn vp ph2 vdda vss switch_boot wmain=4
+xsshp vp vn ph2 vdda vss switch_boot wmain=8
+xsshn vn vp ph2 vdda vss switch_boot wmain=8
 
 * x1 branch, 0.2 pF through its switches
 xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96

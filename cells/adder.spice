@@ -16,10 +16,11 @@ xcfn sumn vp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xsrstp sump ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrstn sumn ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Bootstrapped, because the outputs rest near 0.8 V, where a 2 um lvt pair decayed with 16 ns at ss_cold.
-* One switch from each side keeps the boot capacitors' kick common-mode. At 4 um each, the offset
-* current that the open-loop OTA drives into the short leaves under 0.5 mV in a mismatch sample.
-xsshp vp vn ph2 vdda vss switch_boot wmain=4
-xsshn vn vp ph2 vdda vss switch_boot wmain=4
+* One switch from each side keeps the boot capacitors' kick common-mode. At 8 um each, what the
+* open-loop OTA's offset current and its slow recovery leave across the short stays under 0.25 mV in
+* the mismatch samples at ss_cold; at 4 um one sample in eight kept 1.7 mV.
+xsshp vp vn ph2 vdda vss switch_boot wmain=8
+xsshn vn vp ph2 vdda vss switch_boot wmain=8
 
 * x1 branch, a1 / e = 0.503 of Cf
 * Top plates stay on the summing node, so only the bottom plates switch.

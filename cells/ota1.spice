@@ -29,16 +29,20 @@ xmpp topp load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=3
 xmpn topn load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ a quarter of pbias's current per square, for a low Vdsat
 
 * load gate
-xmbl load_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, at the folding sinks' density
-xmld load_gate load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4.17 l=1 ad=1.209 as=1.209 pd=8.92 ps=8.92 $ 1/48 of a load's width, for 110 uA a load at tt
+* Each branch slews its gate's 3 to 4 pF of load or cascode gates and decoupling at start-up, so it
+* runs at about 10 uA: at 3 uA the loop's common modes took 19 to 23 cycles to settle.
+xmbl load_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=2 ad=2.639 as=2.639 pd=18.78 ps=18.78 $ 10.7 uA at tt, at the folding sinks' density
+xmld load_gate load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one load finger, so the loads mirror it ten times: 102 uA at tt
 
 * output cascode gate
-* The replica xmrt is 1.5 times as wide as the load diode at the same current, so it sits in
-* triode at about 0.65 of its Vdsat. The lvt diode above it, much denser than the PMOS cascodes,
-* adds the step that each load keeps over its Vdsat, and both terms follow the devices.
-xmbc cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, as xmbl
-xmrt replica load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 1.5 times xmld
-xmrd replica cascode_gate cascode_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ about 7 times the cascodes' density
+* The replica xmrt is a load finger too, run at 0.8 of the diode's current, so it sits in triode below
+* its Vdsat. The lvt diode above it, much denser than the PMOS cascodes, adds the step that each load
+* keeps over its Vdsat, and both terms follow the devices. The replica's current has a window of about
+* 7 to 7.7 um of xmbc: narrower leaves the loads little room at ss_cold, wider takes the replica out of
+* triode at ss_hot.
+xmbc cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=7.25 l=2 ad=2.103 as=2.103 pd=15.08 ps=15.08 $ 8.7 uA at tt, the middle of the window
+xmrt replica load_gate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmld
+xmrd replica cascode_gate cascode_gate vdda sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.5 ad=0.5423 as=0.5423 pd=4.32 ps=4.32 $ about 7 times the cascodes' density
 
 * decoupling, new gates to vdda
 xcl load_gate vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15

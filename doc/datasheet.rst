@@ -15,10 +15,12 @@ Integrator 1 samples the input on four 0.25 pF units per side in phase 1 (ph1, p
 plates). In phase 2 the units' top plates join the summing node and, from ph2dac on, each unit's bottom
 plate takes vrefp or vrefn as its DWA select says, so the units carry the input and the DAC at once.
 The integration capacitors are four more units per side, so the stage computes x1 += u - v - g x2
-with a gain of 1. The resonator capacitor samples x2 in phase 1 and gives g = 12.6 fF / 1031 fF on the
-kit's formula, 0.0128 on the extraction with its wiring. Integrator 2 samples x1 in phase 1 and
-integrates it in phase 2 with unit gain. The adder resets in phase 2, when it also samples the input,
-and in phase 1 it forms (a1 x1 + a2 x2 + u) / e with a1 = 1.006, a2 = 0.416 and e = 2. The four
+with a gain of 1. The resonator capacitor samples x2 in phase 1. It is 13.2 fF on the kit's formula,
+and with the 0.97 fF that its drawn plates and wires add it gives g = 0.01299 of the 1087 fF that
+integrates, wiring included. Integrator 2 samples x1 in phase 1 and integrates it in phase 2 with unit
+gain. The adder resets in phase 2, its outputs shorted by two bootstrapped switches, when it also
+samples the input, and in phase 1 it forms (a1 x1 + a2 x2 + u) / e with a1 = 1.006, a2 = 0.416 and
+e = 2. The four
 comparators decide at the end of phase 1 against thresholds of plus and minus 0.1 V and 0.3 V, and the
 DWA logic rotates the thermometer code onto the four DAC units.
 

@@ -109,8 +109,10 @@ stands in ``signoff/pending``.
        points, because the feed-forward path alone holds the right code.
      - major
      - A 0.3 V DC point at every corner, one polarity at each corner outside tt.
-     - The rows ``dc_third_corners`` and the DAC timing rows beside it run +0.3 V at ss_hot, ss_cold
-       and ff_cold in CI, and ``dc_third_typical`` and ``dc_third_typical_negative`` both polarities at tt.
+     - ``dc_third_typical`` and ``dc_third_typical_negative`` run both polarities at tt in CI.
+       ``make dc-third-corners`` runs one point at each other corner outside CI, and
+       ``doc/dc_third_corners.rst`` records them. The three runs in CI took its wall time to about two
+       hours, so they are a record, and the case stays in ``signoff/pending`` as ``dc_third_corners``.
 
 The reviewers found these parts of the plan sound: the NTF algebra and the adder coefficients, the
 resonator's zeros at 0.113 rad, the half-cycle feed-forward's signal transfer, the shared input and DAC
@@ -158,9 +160,9 @@ cells, benches, configuration and records and ran short decks. Its findings cont
      - Integrator 1's integration capacitors are four units each, and the resonator and adder branches
        are sized on the kit formula. The ``coefficients`` bench reads every ratio from the corner's
        netlist and the ``coefficient_*`` rows hold each within 0.5% of the plan. Its tests run the first
-       sizing, which gives g 10% and a2/e 2.8% high. On integrator 1's extraction g is 1.7% low, because
-       the drawn wiring couples 0.6 to 0.9 fF onto the resonator, and that row stands in
-       ``signoff/pending``.
+       sizing, which gives g 10% and a2/e 2.8% high. On integrator 1's extraction g was first 1.7% low,
+       from wiring that coupled the top plates onto the resonator's bottom plate. With that wire drawn
+       away and shielded, g is 0.08% low (``doc/failures.rst``).
    * - R16
      - The select-timing rows are read at plus and minus 0.4 V, where the code hardly moves.
      - major
@@ -189,3 +191,56 @@ cells, benches, configuration and records and ran short decks. Its findings cont
      - R14, and a budget of 200 CPU-minutes and 30 minutes on eight cores for ``make check``.
      - The CPU table in ``doc/cpu.rst``: the clean-clone run on commit 3812a97 took 22 minutes and 153
        CPU-minutes.
+
+Review of the model and the drawn integrator
+--------------------------------------------
+
+The landing that brought the model, the drawn integrator 1 and the DWA's flow was reviewed in the same
+way, with short runs in a separate clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - The block runs wire the loop by hand, so a crossed resonator at the top level (48.6 dB in the
+       model) still reads 57 dB and passes every row.
+     - blocker
+     - One loop-filter cell for the modulator and the block runs, and the loop's coefficients read back
+       from the whole modulator's power run.
+     - Not built yet. The fault ``integrator2_output_grounded``, one case of it, stands in
+       ``signoff/pending``.
+   * - R21
+     - The resonator and the DAC unit weights rest on a 16-cycle fit, and the 40 samples' g scatters from
+       0.0042 to 0.0151.
+     - major
+     - A stimulus designed for the coefficients, and a standard error printed for every one.
+     - Not built yet.
+   * - R22
+     - The adder's phase-2 reset leaves 5.7 mV rms at ss_cold, up to 30 mV in mismatch samples, and the
+       model leaves it out.
+     - major
+     - Mend the reset at its cause.
+     - The output short is two bootstrapped switches. The ``adder_reset_residue`` rows hold the residue
+       at 1 mV or less at every corner and in the 40 samples at ss_cold (``doc/failures.rst``).
+   * - R23
+     - The drawn DAC units' bottom-plate wiring adds 12.2 to 15.7 fF, a 1.3% systematic spread.
+     - minor
+     - Route every unit's bottom-plate stub alike and shield it, with a row on the units' spread.
+     - Not built yet.
+   * - R24
+     - ph2d falls 65 ps after ph2 at ff_cold, so the top-plate switch's charge is not independent of
+       the signal.
+     - minor
+     - A bottom-plate delay of at least 0.2 ns at every corner, printed by the clocks bench.
+     - Not built yet.
+   * - R25
+     - Pending reasons quote runs of an older circuit.
+     - minor
+     - Every pending figure from the latest run of the landed circuit.
+     - Each reason in ``signoff/pending`` names the clean-clone run that gave its figure.

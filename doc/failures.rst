@@ -107,6 +107,28 @@ OTA1 swing headroom out of reach by resizing OTA1 alone
    3 uA branches, the 1.5 ratio and the widths chosen by simulation, because the narrow diode does not
    mirror in its width ratio (a 1/48 diode gives loads of 110 uA at tt from 3 uA).
 
+OTA1's bias branch too slow at start-up
+   The clean-clone run of commit bc3b708, the first with OTA1's own bias branch, failed the locked
+   start-up row: 19 to 23 cycles at all eight dc points at plus and minus 0.4 V, against 16 (11 to 15
+   before). In the same run 19 of the 40 model samples at ss_cold stopped with an OTA output 0.40 to
+   0.60 V from vcm in their block run, and the model fault with halved integration capacitors stopped
+   the same way at tt instead of failing stable_overloads. Cause: the supplies ramp from zero, and each
+   3 uA branch had to bring its gate, 3.4 pF of load gates or 1.4 pF of cascode gates plus a 0.45 pF
+   MIM capacitor, to within millivolts of its rest. Near rest the diode's gm at 3 uA gives a time
+   constant of about 0.1 us, so the loads and cascodes of OTA1 were still moving, and with them x1's
+   common mode, after ten cycles. Fix: the branches run at about 10 uA. The diode and the replica are
+   each one load finger, 20 by 1 um, so the loads mirror the diode ten times over with matched finger
+   widths (102 uA at tt; the 4.17 um diode of before mirrored 1:37 rather than its 1:48, from its narrow
+   width). The load branch sink is 9.1 um (10.7 uA at tt) and the cascode branch 7.25 um (8.7 uA),
+   which runs the replica at 0.8 of the diode's current and keeps it in triode. A scratch sweep of
+   that width in the ota_op bench's loops at the four corners gave a window of about 7 to 7.7 um: at
+   6.5 um the least margin at swing fell to 58 mV at ss_cold, and at 8 um to 61 mV at ss_hot, as the
+   replica left triode. OTA1 draws 1.376 mW at tt with its outputs at vcm (scratch operating-point deck),
+   under its 1.4 mW. A first try that scaled every bias device four times over (schematic, signoff sim,
+   dc at ss_cold and -0.4 V) started in 13 cycles, and its first four model samples at ss_cold all ran,
+   but its loads ran at about 140 uA and OTA1 at 1.53 mW, because the wider diode mirrored closer to its
+   width ratio.
+
 Integrator 1 settled in 22.1 ns at ss_hot
    Once the settling bench held the fourth phase 2 until x1 came to rest, it gave 22.1 ns at ss_hot and
    17.4 ns at ss_cold against 22 ns (signoff sim, settling, ss_hot and ss_cold, at commit afc1f42). The old
@@ -424,6 +446,16 @@ Adder reset incomplete at ss_cold
    to 0.08 mV. Samples 12, 22 and 24, run as scratch copies of the model's loop deck with the sample's seed,
    gave 17.7, 22.3 and 29.8 mV before and 0.22, 0.28 and 0.37 mV after. A first try with 2 um switches
    (scratch, same deck) left 0.76 mV in sample 3, too close to 1 mV, so the width was doubled.
+
+   The 4 um short still left a tail. In the clean-clone run of commit bc3b708, sample 35 of the 21
+   mismatch samples at ss_cold that ran kept 2.04 mV and the others 0.05 to 0.35 mV. On the schematic
+   with the faster OTA1 bias branch (signoff sim, model, ss_cold, ``--samples 8 --schematic``), sample 7
+   kept 1.74 mV, and it was not static: it moved from -0.4 to -3.7 mV from cycle to cycle, and in cycle
+   20 the difference was still -4.1 mV at 45 ns and -3.7 mV at 49.5 ns, so the open-loop OTA had not
+   come to rest against the short's resistance by the end of the phase. Fix: 8 um switches. The same
+   eight samples then kept 0.024 to 0.214 mV and the nominal run 0.018 mV (same run with the 8 um short),
+   and loop_adder's margins stay at 85.4 to 103.1 degrees, 77.6 to 80.3 in common mode (signoff sim,
+   loop_adder, at the four corners).
 
 Integrator poles above 1
    Before the bench's leak, the fits gave integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of

@@ -15,10 +15,11 @@ array set size {
     ncas     {40 0.5 8}
     pcas     {160 0.5 8}
     load     {200 1 10}
-    branch   {3 2 1}
-    diode    {4.17 1 1}
-    replica  {6.25 1 1}
-    cas_diode {0.65 0.5 1}
+    branch   {9.1 2 1}
+    cas_branch {7.25 2 1}
+    diode    {20 1 1}
+    replica  {20 1 1}
+    cas_diode {1.87 0.5 1}
 }
 set decoupling 15
 
@@ -330,7 +331,7 @@ device xmc $nfet cm_sink 1 [centred cm_sink 1] [expr {[top_edge xms] + 1.2}] via
 # Bias sinks of the load and cascode gates, beside the common-mode sinks on their vss bus.
 # Their drains rise to the top rows through the empty columns between the cascodes.
 set branch_x 27.0
-device xmbc $nfet branch 0 $branch_x [prop xmc y]
+device xmbc $nfet cas_branch 0 $branch_x [prop xmc y]
 device xmbl $nfet branch 0 [expr {[mirror $branch_x] - [key_width branch 0]}] [prop xmc y]
 set row_y [expr {[top_edge xmc] + 1.2}]
 device xmncp $nfet ncas 0 $edge_x $row_y

@@ -1,6 +1,25 @@
 # Records too long for CI, run by hand and written into doc/
 
 RECORD_BUILD := build/records
+# one polarity at each corner outside tt
+THIRD_POINTS := ss_hot:0.3 ss_cold:-0.3 ff_cold:0.3
+
+.PHONY: dc-third-corners
+
+dc-third-corners: rtl layout
+	rm -rf $(RECORD_BUILD)/third
+	@mkdir -p $(RECORD_BUILD)/third
+	{ git rev-parse --short HEAD; git diff --quiet HEAD -- cells benches layout modulator signoff \
+		|| echo "(with local changes)"; } | paste -sd' ' > $(RECORD_BUILD)/third/commit
+	@# signoff sim exits non-zero while any row of the bench (the model's agreement) gives no value,
+	@# so each run is judged by its own dc line instead
+	printf '%s\n' $(THIRD_POINTS) | xargs -P 3 -I{} sh -c 'corner=$${1%%:*}; vid=$${1##*:}; \
+		signoff sim signoff/modulator.toml dc --corner $$corner --at vid=$$vid --samples 0 \
+		--out $(RECORD_BUILD)/third/$$corner > $(RECORD_BUILD)/third/$$corner.log 2>&1; \
+		grep -q "^dc $$corner vid=$$vid: error_pct=" $(RECORD_BUILD)/third/$$corner.log \
+		|| { tail -5 $(RECORD_BUILD)/third/$$corner.log; exit 1; }' sh {}
+	$(PYTHON) doc/dc_third_table.py $(RECORD_BUILD)/third $(THIRD_POINTS) > $(RECORD_BUILD)/third/table.rst
+	cp $(RECORD_BUILD)/third/table.rst doc/dc_third_corners.rst
 
 # SNDR against level and a long spectrum, from the model on block figures measured at two corners
 MODEL_RECORD_CORNERS := tt ss_hot
