@@ -266,3 +266,64 @@ at tt and +0.3 V with the transistor generator (junction areas included) took 15
 start-up (13 cycles), one code step of the mean away (0.39% against 0.00%), and a select margin of
 1.59 ns against 1.56 ns (``signoff sim``, dc, tt, vid=0.3). A saving of 4% at most is not worth a new clock
 generator and its checks, so the kit cells stay, and the attempt is counted under ``ci_time``.
+
+Run with the 0.3 V points at every corner
+-----------------------------------------
+
+The clean-clone run of commit bc3b708 held three more whole-modulator dc runs, the 0.3 V point at
+ss_hot, ss_cold and ff_cold, so 17 in all. It stopped on failed rows (the start-up of OTA1's first bias
+branch, ``doc/failures.rst``) after 118 minutes of ``.ci/run``, the spec check 92 minutes of them and the
+faults 19. Its run folders, read before the clone was removed, show where the spec check's time went:
+the 44 model runs came first and took 2.9 to 5.3 minutes each, eight at once, for the first 28 minutes
+(19 of them stopped early on the linear-range guard, so a passing run takes longer); the 17 dc runs then
+took 19.8 to 29.9 minutes each, eight at once, in three waves, and the last of them ended at 92
+minutes. In scratch runs with three to six other runs beside it, a dc run at ss_cold took about 23
+CPU-minutes, so eight at once slow each run. With 14 dc runs they fit in two waves. The three points outside tt are therefore
+a recorded make target again (``make dc-third-corners``, ``doc/dc_third_corners.rst``), and the row
+``dc_third_corners`` in ``signoff/pending`` says so.
+
+Run with OTA1's faster bias branch
+----------------------------------
+
+The clean-clone run of commit 585a350 held the 14 dc runs again. It took 90.6 minutes from start to end,
+the spec check 67 minutes and the faults 16. ``python3 doc/cpu_table.py build/signoff/modulator/spec``
+on that run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - CPU-minutes
+   * - dc
+     - 14
+     - 974 to 1664
+     - 293.3
+   * - model
+     - 44
+     - 150 to 277
+     - 156.8
+   * - settling
+     - 2
+     - 344 to 363
+     - 11.8
+   * - power
+     - 1
+     - 576
+     - 9.6
+   * - quantizer
+     - 4
+     - 100 to 161
+     - 8.6
+   * - every other bench
+     - 26
+     - under 160
+     - 10.1
+   * - all
+     - 91
+     -
+     - 490.2
+
+A dc run's span includes the model's own block run at the points where the agreement is judged. The
+shortfall against 200 CPU-minutes and 30 minutes stands in ``signoff/pending`` as ``ci_time``.

@@ -68,7 +68,7 @@ Pins
 Performance
 -----------
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit 8ae49bb, whose full table is
+The figures below come from the clean-clone run of ``.ci/run`` on commit 585a350, whose full table is
 in the README, unless the row names another run. Integrator 1 and OTA1 are simulated from their
 extraction wherever a bench holds them.
 
@@ -81,11 +81,11 @@ extraction wherever a bench holds them.
      - Source
    * - SNDR over 625 kHz, -2 dBFS, ss_hot
      - at least 56 dB
-     - 57.1 dB (56.7 to 56.9 dB in later runs of the same circuit, see the note on scatter)
+     - 56.7 dB (see the note on scatter)
      - model on block runs at ss_hot
    * - SNDR at tt (stretch)
      - at least 58 dB
-     - 57.0 dB, missed
+     - 56.2 dB, missed
      - model
    * - overloads at -1 dBFS, every corner
      - none
@@ -97,8 +97,7 @@ extraction wherever a bench holds them.
      - model, on trip points from the transistors
    * - mismatch samples at 53 dB or more, ss_cold
      - 38 of 40
-     - 39 of 40 in the clean-clone run of 0e6def6, after the fix in ``doc/failures.rst`` (sample 33 gave
-       50.3 dB); 36 of the 37 that ran in the run of 8ae49bb
+     - 36 of 40, missed (``doc/failures.rst``)
      - model, each sample's own block runs
    * - model mean code minus transistors', DC at plus and minus 0.4 V
      - at most 1.5%
@@ -106,11 +105,11 @@ extraction wherever a bench holds them.
      - model against the whole modulator
    * - DC error, 128 cycles after a 16-cycle start, every corner and four mismatch samples
      - at most 2%
-     - 0.00 to 0.39%
+     - 0.00 to 0.78%
      - whole modulator
    * - start-up
      - at most 16 cycles
-     - 12 to 16 cycles
+     - 11 to 15 cycles
      - whole modulator
    * - analog power at tt, -1 dBFS sine
      - at most 6 mW
@@ -118,12 +117,24 @@ extraction wherever a bench holds them.
      - whole modulator
    * - OTA1 loop gain and phase margin, integration phase
      - at least 50 dB and 60 deg
-     - 61.9 to 64.0 dB, 78.7 to 93.7 deg
+     - 60.7 to 62.1 dB, 79.3 to 93.0 deg
+     - extracted OTA1
+   * - OTA1 headroom, outputs at vcm and at +0.7 V differential
+     - at least 50 mV
+     - 79.3 and 72.7 mV at least
      - extracted OTA1
    * - integrator 1 settling to 0.1%, ss_hot and ss_cold
      - at most 22 ns
-     - 21.0 and 17.0 ns
+     - 20.8 and 16.8 ns
      - extracted integrator 1
+   * - resonator over the integration capacitance
+     - within 0.5% of 0.013
+     - -0.08%
+     - extracted integrator 1's netlist
+   * - adder's reset residue, every corner and 40 samples at ss_cold
+     - at most 1 mV rms
+     - 0.038 mV, 0.31 mV in the samples
+     - model's block runs
    * - DWA setup and hold slack, slow and fast corners, 5% derate; routing violations
      - at least 0 ns; none
      - 0.295 ns and 0.376 ns; none
@@ -132,14 +143,6 @@ extraction wherever a bench holds them.
      - at most 1 ns (the transistor runs' assumption)
      - 0.705 ns
      - routed netlist, OpenROAD
-   * - OTA1 headroom with its output at +0.7 V, ss_hot
-     - at least 50 mV
-     - -43.9 mV, missed
-     - extracted OTA1
-   * - resonator over the integration capacitance
-     - within 0.5% of 0.013
-     - -1.7%, missed
-     - extracted integrator 1's netlist
 
 How the model gets its figures
 ------------------------------
@@ -174,10 +177,10 @@ block figures and prints the agreement with the transistors' mean code.
 Loss table
 ----------
 
-The loss table of the model bench at ss_hot (commit 8ae49bb, ``loss_table.txt`` of that run) starts
-from the ideal loop and switches in one error at a time. The "share" column is the difference of two
-chaotic runs, which cannot resolve much below -70 dBc, so each additive error is also driven alone
-through the linear loop ("alone").
+The loss table of the model bench at ss_hot (the clean-clone run of commit 585a350, in the log of that
+run's model bench at ss_hot) starts from the ideal loop and switches in one error at a time. The "share"
+column is the difference of two chaotic runs, which cannot resolve much below -70 dBc, so each additive
+error is also driven alone through the linear loop ("alone").
 
 .. list-table::
    :header-rows: 1
@@ -191,29 +194,33 @@ through the linear loop ("alone").
      -
      -
    * - gains and poles
-     - 56.80
-     - -70.1
+     - 56.75
+     - -69.1
      -
    * - thresholds and offsets
-     - 57.05
+     - 56.89
      - not seen
      -
    * - DAC unit mismatch
-     - 56.82
-     - -69.7
-     - -87.6
-   * - kT/C noise
-     - 57.14
+     - 57.17
      - not seen
+     - -88.6
+   * - kT/C noise
+     - 57.10
+     - -75.2
      - -82.3
    * - OTA noise (estimate)
-     - 57.14
-     - -90.6
-     - -73.2
-   * - DWA off, for comparison
-     - 55.15
+     - 56.67
+     - -66.9
+     - -73.5
+   * - all errors
      -
-     - -58.5
+     - -67.8
+     -
+   * - DWA off, for comparison
+     - 54.66
+     -
+     - -58.8
 
 The OTA noise is the largest error. It is an estimate from .noise of each OTA in its integration-phase
 loop, integrated from 10 kHz to 10 GHz and counted as if it were white, so it is likely pessimistic.
@@ -277,6 +284,8 @@ below.
 Open items
 ----------
 
-Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. The main
-ones are OTA1's headroom with its output at +0.7 V at ss_hot, the resonator's drawn value 1.7% under the
-plan, the CPU time of CI, and the integrator 2 fault that the DC test cannot see.
+Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. They
+are the mismatch yield (36 of 40 samples at ss_cold; the four misses are the samples whose integrator 1
+fits leave the largest residuals, and the fit is to be rebuilt), the integrator 2 fault that no row sees
+yet, integrator 1's settling in a configuration whose other blocks are not drawn yet, the 0.3 V points
+outside tt, which are a recorded make target (``doc/dc_third_corners.rst``), and the CPU time of CI.

@@ -6,7 +6,7 @@ This file is written by ``doc/dc_third_table.py`` from ``make dc-third-corners``
 The plus and minus 0.4 V points are DAC levels, where a loop with dead integrators still outputs
 the right code, so each corner outside tt also gets one 0.3 V point, one polarity a corner.
 These runs are too long for CI's time and are made by hand. The table below comes from commit
-bc3b708 (with local changes), with integrator1 and ota1 from their extracted layouts and the other blocks on the schematic, in ``build/records/third``.
+585a350, with integrator1 and ota1 from their extracted layouts and the other blocks on the schematic, in ``build/records/third``.
 
 .. list-table::
    :header-rows: 1

@@ -243,4 +243,5 @@ way, with short runs in a separate clone.
      - Pending reasons quote runs of an older circuit.
      - minor
      - Every pending figure from the latest run of the landed circuit.
-     - Each reason in ``signoff/pending`` names the clean-clone run that gave its figure.
+     - Each reason in ``signoff/pending`` names the run that gave its figure: the clean-clone run for a
+       row in CI, and the recorded make target for the 0.3 V points outside it.

@@ -428,6 +428,19 @@ Integrator offsets walked the open-loop states out of range
    read at each stage's sampling instant. The first 12 samples at ss_cold then all ran, at 55.7 to 57.3 dB
    (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 12``).
 
+Model fault stopped on the linear-range guard
+   In the clean-clone runs of commits bc3b708 and 585a350 the planted fault that halves integrator 1's
+   integration capacitors did not fail stable_overloads: its model run at tt stopped on the block run's
+   linear-range guard, with an OTA output 0.73 and then 0.53 V from vcm, and signoff takes a command that
+   exits non-zero as a run with no value. A scratch copy of the fault before the adder's short was
+   widened stayed just inside the guard and gave 3751 overloads. Cause: the bench exited on the guard,
+   so whether the fault was seen hung on a few tens of millivolts. Fix: the model bench fits such a run
+   all the same, counts a mismatch sample that leaves the range as a miss of the yield, and prints the
+   block run's largest excursion as block_swing_v, which the rows block_run_swing and
+   block_run_swing_mismatch hold at 0.4 V. The fault at tt then gave 2781 overloads, failing
+   stable_overloads, and 0.530 V on block_run_swing (signoff sim, model, tt, on a copy with the fault's
+   patch), and the nominal run at ss_cold kept its figures, 57.0 dB at 0.198 V.
+
 Adder reset incomplete at ss_cold
    The charge-transfer run reads the adder's output difference at the end of phase 2, where its outputs are
    shorted, and the next y carries 0.99 of what is left there. At ss_cold the nominal run left 5.8 mV rms,
@@ -464,10 +477,23 @@ Integrator poles above 1
    leak the states stay small, and at ss_cold the poles read 0.9984 and 0.9987 (the 12-sample run above),
    so the drift of the open-loop states had biased them. The other corners were not rerun before this note.
 
-One mismatch sample with a poor integrator 1 fit
+Mismatch samples with poor integrator 1 fits
    In the clean-clone run of commit 0e6def6, mismatch sample 33 at ss_cold gave 50.3 dB: its integrator 1
    fit left 4.3 mV rms against about 0.8 mV in the other samples, with the resonator at 0.038 and the pole
    at 0.969. Every output stayed within 0.31 V of its common mode, so the states did not leave the range
    that the fit assumes. Something in that sample's integrator 1 does not transfer charge linearly, or the
    fit cannot separate its terms. The cause is not found. The other 39 samples of that run gave 53 dB or
    more, so the yield row is met.
+
+   In the clean-clone run of commit 585a350 four samples missed 53 dB: 9, 16, 25 and 35 at 40.2, 50.6,
+   50.7 and 51.8 dB, so the yield row read 36 of 40, under its 38. They are the four samples with the
+   largest integrator 1 fit residual, 19.3, 3.1, 4.7 and 3.9 mV rms, against 0.7 mV in the nominal run
+   and 0.7 to 2.7 mV in the other 36, and their fits give poles of 0.979 to 1.024 and resonators of
+   -0.005 to 0.110 against 0.013. Only sample 9 took its states far (x2 to 0.59 V differential); the
+   others stayed as small as the rest. Sample 16, rerun from that run's own netlist with OTA1's earlier
+   3 uA bias branch widths on the same draws (the model bench by hand, one sample), gave 50.7 dB and a
+   4.1 mV residual, against 50.6 dB and 3.1 mV as built, so the misses do not come from the new branch.
+   The samples are not comparable with those of earlier runs, since every added device moves the draws.
+   Whether the fit or integrator 1 is at fault is still not found. The row stands in
+   ``signoff/pending``, and the fit is to be rebuilt with a stimulus designed for its coefficients and
+   a standard error for each (design review, R21).

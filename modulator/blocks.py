@@ -710,8 +710,13 @@ def characterise(work, header, netlist, corner, vdd, temperature_c, seed):
     return characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed)[0]
 
 
-def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed):
-    """The block figures, and the figures that only show how far to trust them."""
+def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed,
+                             out_of_range_ok=False):
+    """The block figures, and the figures that only show how far to trust them.
+
+    A run whose outputs leave the linear range raises, unless out_of_range_ok is set: then it is
+    fitted all the same, and checks["swing_v"] tells the caller that the fit is not to be trusted.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
@@ -738,7 +743,7 @@ def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, 
     # the reset before y[n] ends in cycle n - 1, so the first cycle is never fitted
     residue = held_samples(table, cycles, RESET_OFFSET)["y"][kept.start - 1:cycles - 1]
     swing = max(float(samples[f"{name}_swing"][kept].max()) for name in ("x1", "x2", "y"))
-    if swing > SWING_LIMIT:
+    if swing > SWING_LIMIT and not out_of_range_ok:
         raise MeasurementError(f"an OTA output went {swing:.3f} V from vcm, outside the linear range")
     # Integrator 1 takes the input at the end of phase 1 and the adder at the end of the phase 2
     # before, and the correction moves while the integrators settle in phase 2.

@@ -10,16 +10,29 @@ from modulator import blocks, model
 LOSS_TABLE_CORNER = "ss_hot"
 
 
+def judged(results, swing):
+    """A sample whose block run left the fit's linear range counts as a miss of the yield."""
+    if swing > blocks.SWING_LIMIT:
+        print(f"the block run went {swing:.3f} V from vcm, beyond {blocks.SWING_LIMIT} V: "
+              "its fit is not trusted and the sample counts as a miss", file=sys.stderr)
+        return {**results, "mismatch_pass": 0}
+    return results
+
+
 def main():
     started = os.times()
     work = Path(os.environ["SIGNOFF_DIR"])
     arguments = blocks.signoff_arguments()
     corner, seed = arguments[2], arguments[5]
-    figures_of_blocks, checks = blocks.characterise_with_checks(work, *arguments)
+    # A block run that leaves the linear range is fitted all the same and its figures printed, so
+    # that its rows fail rather than the run erroring; block_swing_v has its own rows.
+    figures_of_blocks, checks = blocks.characterise_with_checks(work, *arguments,
+                                                                out_of_range_ok=True)
 
-    results = model.figures(figures_of_blocks)
+    results = judged(model.figures(figures_of_blocks), checks["swing_v"])
     for name in ("sndr_db", "overloads", "headroom_db", "mismatch_pass"):
         print(f"{name} = {results[name]:.6g}")
+    print(f"block_swing_v = {checks['swing_v']:.6g}")
     # what the adder's phase-2 reset leaves for the next decision, from the same block run
     print(f"adder_reset_residue_mv = {1e3 * checks['adder_reset_residue']:.6g}")
 

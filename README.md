@@ -49,84 +49,84 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 8ae49bb (empty HOME, eight
-cores, 79.6 minutes of `make check`). That run ended SIGNOFF FAIL on `signoff/modulator.toml`: three of
-the 40 mismatch samples of the model stopped on the characterisation's linear-range guard, and the model
-fault then could not be judged at two corners. Both were mended after it (the open-loop block run now
-leaks a little of x1 and x2 off its input, see `doc/failures.rst`), and a 12-sample run at ss_cold then
-met every sample at 55.7 to 57.3 dB. The clean-clone run of the mended commit 0e6def6 then ended SIGNOFF
-OPEN on both configurations after 83.7 minutes of `make check` (466 CPU-minutes), with 39 of the 40
-mismatch samples at 53 dB or more (sample 33 gave 50.3 dB, see `doc/failures.rst`), the model fault
-failing `stable_overloads`, and only the rows of `signoff/pending` open. The table is signoff's own summary (`spec/table.md` of that run),
-the worst value over the corners that each row names, and `doc/results_table.py` adds the Source column:
-whether the figure comes from the model, the schematic or an extracted layout. Signoff marks a row "on the
-schematic" whenever a block of its bench is still a schematic, which is true of every transistor bench
+Every figure below comes from one clean-clone run of `.ci/run` on commit 585a350 (empty HOME, eight
+cores). Its spec check took 67 minutes and ended with every row met but one: the mismatch yield, 36 of
+the 40 samples at ss_cold against 38 (`doc/failures.rst`, "Mismatch samples with poor integrator 1
+fits"), which stands in `signoff/pending`. The table is signoff's own summary (`spec/table.md` of that
+run), the worst value over the corners that each row names, and `doc/results_table.py` adds the Source
+column: whether the figure comes from the model, the schematic or an extracted layout. Signoff marks a
+row "on the schematic" whenever a block of its bench is still a schematic, which is true of every transistor bench
 here, so the Source column is the one that says what was simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 57.136 | dB | ss_hot | 57.136 | 57.136 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 56.665 | dB | ss_hot | 56.665 | 56.665 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 |  |  |  |  |  | not measured | model, on block runs with integrator 1 and OTA1 extracted |
-| model SNDR at -2 dBFS | at least 58 | 56.997 | dB | tt | 56.997 | 56.997 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
-| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 61.866 | dB | ss_hot | 61.866 | 63.974 | met on the schematic | extracted OTA1 |
-| first OTA, differential loop in the integration phase | at least 60 | 78.737 | deg | ss_cold | 78.737 | 93.733 | met on the schematic | extracted OTA1 |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.984 | ns | ss_hot | 16.983 | 20.984 | met on the schematic | extracted integrator 1, schematic loads |
-| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=-0.4 | 6.9389e-15 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same at every corner | at most 2 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same DC test in four mismatch samples | at most 2 | 0.39062 | % | tt vid=0.4 sample 2 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 0.9 |  | ss_cold, mean of 40 samples | 0.9 | 0.9 | missed on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| model SNDR at -2 dBFS | at least 58 | 56.234 | dB | tt | 56.234 | 56.234 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
+| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.745 | dB | ss_hot | 60.745 | 62.143 | met on the schematic | extracted OTA1 |
+| first OTA, differential loop in the integration phase | at least 60 | 79.304 | deg | ss_cold | 79.304 | 92.989 | met on the schematic | extracted OTA1 |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.803 | ns | ss_hot | 16.786 | 20.803 | met on the schematic | extracted integrator 1, schematic loads |
+| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.4 | 6.9389e-15 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same at every corner | at most 2 | 0.39062 | % | tt vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 2 | 6.9389e-15 | 0.78125 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | model against the transistors, integrator 1 and OTA1 extracted |
-| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 16 | cycles | ss_hot vid=-0.4 | 12 | 16 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.5519 | mW | tt | 3.5519 | 3.5519 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| ota1_cm_phase_margin | at least 45 | 78.723 | deg | ss_cold | 78.723 | 84.933 | met on the schematic | extracted OTA1 |
+| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=0.4 | 11 | 15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.5545 | mW | tt | 3.5545 | 3.5545 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| ota1_cm_phase_margin | at least 45 | 80.221 | deg | ss_cold | 80.221 | 85.34 | met on the schematic | extracted OTA1 |
 | ota2_phase_margin | at least 60 | 82.085 | deg | ss_cold | 82.085 | 109.56 | met on the schematic | schematic |
 | ota2_cm_phase_margin | at least 45 | 75.475 | deg | ff_cold | 75.475 | 83.01 | met on the schematic | schematic |
-| adder_phase_margin | at least 60 | 85.396 | deg | ff_cold | 85.396 | 103.23 | met on the schematic | schematic |
-| adder_cm_phase_margin | at least 45 | 77.685 | deg | ss_cold | 77.685 | 80.169 | met on the schematic | schematic |
+| adder_phase_margin | at least 60 | 85.447 | deg | ff_cold | 85.447 | 103.06 | met on the schematic | schematic |
+| adder_cm_phase_margin | at least 45 | 77.648 | deg | ss_cold | 77.648 | 80.268 | met on the schematic | schematic |
 | dwa_bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_setup_slack | at least 0 | 0.295 | ns | tt | 0.295 | 0.295 | met | routed netlist, OpenROAD |
 | dwa_hold_slack | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed netlist, OpenROAD |
 | dwa_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist, OpenROAD |
 | times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.6744 | ns | ff_cold vid=0.4 | 0.6744 | 3.3899 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_third | at least 0.5 | 1.5563 | ns | tt vid=0.3 | 1.5563 | 1.5634 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.71722 | ns | ff_cold vid=-0.4 | 0.71722 | 3.3537 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_third | at least 0.5 | 1.5976 | ns | tt vid=0.3 | 1.5976 | 1.6017 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| comparator output changes outside the decision window, 25 to 27.5 ns into the cycle | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| late_decisions_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | mean code minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dc_third_typical_negative | at most 2 | 6.9389e-15 | % | tt vid=-0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dc_third_typical_negative | at most 2 | 0.39062 | % | tt vid=-0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_sine | at least 0.5 | 1.6136 | ns | tt | 1.6136 | 1.6136 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_sine | at least 0.5 | 1.6018 | ns | tt | 1.6018 | 1.6018 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.037872 | mV | ss_cold | 0.0011079 | 0.037872 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| adder_reset_residue_mismatch | at most 1 | 0.30966 | mV | ss_cold sample 35 | 0.0096314 | 0.30966 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 0.8125 | 1.1883 | met on the schematic | schematic |
 | worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 3 | mV | tt | 1 | 3 | met on the schematic | schematic |
 | latch rising edge to q, worst comparator and input | at most 1.5 | 1.3807 | ns | ss_cold | 1.3807 | 1.3807 | met on the schematic | schematic |
 | least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.542 | ns | ff_cold | 0.542 | 1.5767 | met on the schematic | schematic |
 | ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.3857 | ns | ff_cold | 0.3857 | 0.6563 | met on the schematic | schematic |
 | ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.5004 | ns | ff_cold | 0.5004 | 1.634 | met on the schematic | schematic |
-| input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1356 | % | tt | -0.1356 | -0.1356 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -1.736 | % | tt | -1.736 | -1.736 | missed on the schematic | netlist capacitors, integrator 1 extracted |
+| input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1388 | % | tt | -0.1388 | -0.1388 | met on the schematic | netlist capacitors, integrator 1 extracted |
+| resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -0.08271 | % | tt | -0.08271 | -0.08271 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | integrator 2's sampling over its integration capacitor (plan 1) | at least -0.5, at most 0.5 | 0 | % | tt | 0 | 0 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | adder x1 branch over its feedback capacitor (plan 0.503) | at least -0.5, at most 0.5 | 0.07016 | % | tt | 0.07016 | 0.07016 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | adder x2 branch over its feedback capacitor (plan 0.208) | at least -0.5, at most 0.5 | 0.03078 | % | tt | 0.03078 | 0.03078 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | adder input branch over its feedback capacitor (plan 0.5) | at least -0.5, at most 0.5 | 0.07402 | % | tt | 0.07402 | 0.07402 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 79.349 | mV | ss_cold | 79.349 | 93.515 | met on the schematic | extracted OTA1 |
+| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 79.344 | mV | ss_cold | 79.344 | 97.164 | met on the schematic | extracted OTA1 |
 | least Vds - Vdsat over OTA2's devices, outputs at vcm | at least 50 | 71.961 | mV | ff_cold | 71.961 | 86.232 | met on the schematic | schematic |
 | least Vds - Vdsat over the adder OTA's devices, outputs at vcm | at least 50 | 75.163 | mV | ss_cold | 75.163 | 89.948 | met on the schematic | schematic |
-| the same with OTA1's output at +0.7 V differential | at least 50 | -43.854 | mV | ss_hot | -43.854 | 88.324 | missed on the schematic | extracted OTA1 |
+| the same with OTA1's output at +0.7 V differential | at least 50 | 72.675 | mV | ss_hot | 72.675 | 94.603 | met on the schematic | extracted OTA1 |
 | cycles whose selects at ph2dac differ from the expected rotation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | dwa_cosim_break_before_make | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | routed code-to-select delay of the DWA at the slow corner, which the transistor runs take as 1 ns | at most 1 | 0.705 | ns | tt | 0.705 | 0.705 | met | routed netlist, OpenROAD |
 
-The rows that are not met stand in `signoff/pending` with their best figures and attempts: OTA1's
-headroom with its output at +0.7 V at ss_hot, the resonator's drawn value 1.7% under the plan, the
-integrator 2 fault that the DC test cannot see, the comparator flip at ss_cold, the 0.3 V points at the
-other corners (a make target, `doc/dc_third_corners.rst`), and the CPU time of CI. The design review
+The rows that are not met stand in `signoff/pending` with their best figures and attempts: the
+mismatch yield (36 of 40 samples; the four misses are the samples with the poorest integrator 1 fits),
+the integrator 2 fault that no row sees yet, integrator 1's settling in a configuration whose other
+blocks are not drawn yet, the 0.3 V points at the other corners (a make target,
+`doc/dc_third_corners.rst`), and the CPU time of CI. The design review
 and its coverage are in `doc/design_review.rst`, the design failures met so far in `doc/failures.rst`,
 the CPU time of each bench in `doc/cpu.rst`, the model's longer records in `doc/model_records.rst` and
 the datasheet in `doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by
