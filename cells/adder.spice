@@ -17,8 +17,8 @@ xsrstp sump ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsrstn sumn ph2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Bootstrapped, because the outputs rest near 0.8 V, where a 2 um lvt pair decayed with 16 ns at ss_cold.
 * One switch from each side keeps the boot capacitors' kick common-mode. At 8 um each, what the
-* open-loop OTA's offset current and its slow recovery leave across the short stays under 0.25 mV in
-* the mismatch samples at ss_cold; at 4 um one sample in eight kept 1.7 mV.
+* open-loop OTA's offset current and its slow recovery leave across the short stays at 0.31 mV or
+* less in the 40 mismatch samples at ss_cold; at 4 um single samples kept 1.7 and 2 mV.
 xsshp vp vn ph2 vdda vss switch_boot wmain=8
 xsshn vn vp ph2 vdda vss switch_boot wmain=8
 

@@ -123,8 +123,9 @@ OTA1's bias branch too slow at start-up
    which runs the replica at 0.8 of the diode's current and keeps it in triode. A scratch sweep of
    that width in the ota_op bench's loops at the four corners gave a window of about 7 to 7.7 um: at
    6.5 um the least margin at swing fell to 58 mV at ss_cold, and at 8 um to 61 mV at ss_hot, as the
-   replica left triode. OTA1 draws 1.376 mW at tt with its outputs at vcm (scratch operating-point deck),
-   under its 1.4 mW. A first try that scaled every bias device four times over (schematic, signoff sim,
+   replica left triode. OTA1 draws 1.381 mW at tt with its outputs at vcm (scratch operating-point deck),
+   under its 1.4 mW. In the clean-clone run of commit 585a350 the start-up took 11 to 15 cycles at the
+   eight dc points, every model sample ran, and OTA1 kept 72.7 mV at +0.7 V and 79.3 mV at rest. A first try that scaled every bias device four times over (schematic, signoff sim,
    dc at ss_cold and -0.4 V) started in 13 cycles, and its first four model samples at ss_cold all ran,
    but its loads ran at about 140 uA and OTA1 at 1.53 mW, because the wider diode mirrored closer to its
    width ratio.
@@ -468,7 +469,8 @@ Adder reset incomplete at ss_cold
    come to rest against the short's resistance by the end of the phase. Fix: 8 um switches. The same
    eight samples then kept 0.024 to 0.214 mV and the nominal run 0.018 mV (same run with the 8 um short),
    and loop_adder's margins stay at 85.4 to 103.1 degrees, 77.6 to 80.3 in common mode (signoff sim,
-   loop_adder, at the four corners).
+   loop_adder, at the four corners). In the clean-clone run of commit 585a350 the 40 samples at ss_cold
+   kept 0.31 mV at most.
 
 Integrator poles above 1
    Before the bench's leak, the fits gave integrator 1 a pole of 1.0004 to 1.0042 and integrator 2 one of
