@@ -1,14 +1,8 @@
-* Whole modulator at -1 dBFS: analog power, codes and DAC element use
-.include $ROOT/cells/quantizer.spice
-.include $ROOT/cells/dwa_bridges.spice
-.include $ROOT/cells/modulator.spice
-.include $ROOT/benches/whole_options.spice
-
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa_cosim.vvp"] delay=1n
+* Whole modulator at -1 dBFS: analog power, codes, DAC element use and the loop's own coefficients
+.include netlist.spice
 
 * -1 dBFS of 0.8 V, one period over the 64 cycles after the 16-cycle start
 .param vid=0 amplitude=0.713 frequency=312.5k
-.include $ROOT/benches/environment.spice
 
 .csparam supply_volts={vdd}
 
@@ -20,6 +14,7 @@ set xtrtol=7
 save q1 q2 q3 q4 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.ph2dac
 + xdut.dacp0 xdut.dacp1 xdut.dacp2 xdut.dacp3 xdut.dacpb0 xdut.dacpb1 xdut.dacpb2 xdut.dacpb3
 + xdut.dacn0 xdut.dacn1 xdut.dacn2 xdut.dacn3 xdut.dacnb0 xdut.dacnb1 xdut.dacnb2 xdut.dacnb3
++ xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vp xdut.vn vinp vinn xdut.ph1d xdut.ph2d
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
 tran 0.1n 4u 0 1n
 
@@ -39,5 +34,6 @@ echo "digital_mw = $&digital"
 wrdata power_waves.txt v(q1) v(q2) v(q3) v(q4) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.ph2dac)
 + v(xdut.dacp0) v(xdut.dacp1) v(xdut.dacp2) v(xdut.dacp3) v(xdut.dacpb0) v(xdut.dacpb1) v(xdut.dacpb2) v(xdut.dacpb3)
 + v(xdut.dacn0) v(xdut.dacn1) v(xdut.dacn2) v(xdut.dacn3) v(xdut.dacnb0) v(xdut.dacnb1) v(xdut.dacnb2) v(xdut.dacnb3)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) v(vinp) v(vinn) v(xdut.ph1d) v(xdut.ph2d)
 .endc
 .end

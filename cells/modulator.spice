@@ -6,15 +6,11 @@ xbias ibias nbias ncas pbias pcas vdda vss bias
 xclock clk ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db ph2dac latch vddd vss clock_phases
 
 * loop filter
-xint1 vinp vinn x2p x2n
+xloop vinp vinn
 + dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
 + dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3
-+ ph1 ph1b ph2 ph2b ph1d ph2d ph2db vrefp vrefn vcm vcmi x1p x1n
-+ nbias ncas pbias pcas vdda vss integrator1
-xint2 x1p x1n ph1 ph1b ph2 ph2b ph1d ph2d ph2db vcm vcmi x2p x2n
-+ nbias ncas pbias pcas vdda vss integrator2
-xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
-+ vcm vcmi vp vn nbias ncas pbias pcas vdda vss adder
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db vrefp vrefn vcm vcmi
++ x1p x1n x2p x2n vp vn nbias ncas pbias pcas vdda vss loop_filter
 
 * quantizer
 xquant vp vn vrefp vrefn ph2 ph2b latch q1 q2 q3 q4 nbias pbias vdda vddd vss quantizer

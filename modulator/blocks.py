@@ -10,10 +10,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
 from modulator import coefficients, simlog
 from modulator.measure import MeasurementError
 from modulator.waves import read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 
 PERIOD = 50e-9
 VCM = 0.8
@@ -22,11 +26,8 @@ SOURCE_OHMS = 50
 THRESHOLDS = (-0.3, -0.1, 0.1, 0.3)
 
 # loop-filter run
-# at least one, since each fitted y needs the reset of the cycle before it
-WARMUP_CYCLES = 1
-# The operating point's bleeds hold each CMFB at its equilibrium only with matched capacitors. In a
-# mismatch sample the common modes took eight cycles to come back at ss_cold, so the fit waits.
-SAMPLE_WARMUP_CYCLES = 10
+# cycles before the fit, in which the common modes settle from the operating point
+WARMUP_CYCLES = 4
 FIT_CYCLES = 16
 # end of phase 1: x1 and x2 are held and the adder has settled for the comparators
 HOLD_OFFSET = 24.5e-9
@@ -46,15 +47,19 @@ SELECT_EDGE = 27.5e-9
 # With these gains the nominal loop's poles lie at a radius of 0.78.
 CORRECTION_X1 = 0.5
 CORRECTION_X2 = 0.1
-# ideal states of the stimulus stay well inside the 0.7 V differential swing, which leaves room for offsets
-STIMULUS_STATE_LIMIT = 0.3
-STIMULUS_CANDIDATES = 256
-# a held output further than this from vcm leaves the fit's linear range
-SWING_LIMIT = 0.4
+# The designed states stay inside 0.4 V differential, which leaves room for offsets in the
+# 0.7 V swing, and the input within 0.6 V.
+STIMULUS_STATE_LIMIT = 0.4
+STIMULUS_CANDIDATES = 64
+STIMULUS_SEARCH_STEPS = 3000
+STIMULUS_SEARCH_SEED = 7
 
-# nominal loop of the architecture, used only to make the stimulus
-# (the quantizer is replaced by a choice of code that steers the states, see steered_loop)
-STIMULUS_LOOP = {"dac": 0.2, "resonator": 0.013, "a1": 0.503, "a2": 0.208, "inverse_e": 0.5}
+# nominal loop of the architecture, used only to design the stimulus
+STIMULUS_LOOP = {"dac": 0.2, "resonator": 0.013}
+# Each coefficient's standard error is held against its bound: 1% of each gain and 10% of g, in
+# the order of integrator 1's columns (pole, input, four units, g).
+DESIGN_SCALES = np.array([0.01, 0.01] + [0.01 * STIMULUS_LOOP["dac"]] * 4
+                         + [0.1 * STIMULUS_LOOP["resonator"]])
 
 # comparator search
 LEAD_CYCLES = 5
@@ -62,11 +67,6 @@ TRIP_STEP = 2e-3
 TRIP_STEPS = 33
 # q is valid from the SR latch, about 27 ns, until the next decision at 75 ns
 DECISION_OFFSET = 45e-9
-
-# noise
-NOISE_START = 1e4
-NOISE_STOP = 1e10
-NOISE_POINTS = 20
 
 LOOP_NODES = ["x1p", "x1n", "x2p", "x2n", "vp", "vn", "correction"]
 CODE_NODES = [f"q{index + 1}" for index in range(4)]
@@ -85,74 +85,100 @@ def pwl(levels, edges, edge=EDGE):
 
 # stimulus
 
-def steered_loop(u1, u0, rng):
-    """Nominal loop filter whose code each cycle is the one that keeps the next states smallest.
+def designed_states(u1, selects):
+    """x1, x2 and the applied input of the nominal loop, the bench's input correction included."""
+    loop = STIMULUS_LOOP
+    x1 = x2 = 0.0
+    states, applied = np.zeros((len(u1), 2)), np.zeros(len(u1))
+    for n, (level, units) in enumerate(zip(u1, selects)):
+        states[n] = x1, x2
+        applied[n] = level - CORRECTION_X1 * x1 - CORRECTION_X2 * x2
+        x1, x2 = x1 + applied[n] - loop["dac"] * units.sum() - loop["resonator"] * x2, x2 + x1
+    return states, applied
 
-    A quantizer in its place lets the open-loop states wander too far for a short run, and
-    which units carry the code is drawn at random so that every unit is seen on its own.
+
+def design_cost(u1, selects, warmup):
+    """Largest standard error of integrator 1's coefficients, per volt of residual, over its bound.
+
+    Infinite for a stimulus that leaves the state limit or does not excite every coefficient.
+    """
+    states, applied = designed_states(u1, selects)
+    fitted = slice(warmup, len(u1))
+    if np.abs(states[fitted]).max() > STIMULUS_STATE_LIMIT:
+        return np.inf
+    matrix = int1_columns(states[fitted, 0], states[fitted, 1], applied[fitted], selects[fitted])
+    information = matrix.T @ matrix
+    if np.linalg.matrix_rank(information) < information.shape[0]:
+        return np.inf
+    spread = np.sqrt(np.diag(np.linalg.inv(information)))[:DESIGN_SCALES.size]
+    return float((spread / DESIGN_SCALES).max())
+
+
+def steered_selects(u1, rng):
+    """Units for each cycle, with the code that keeps the nominal loop's next states smallest.
+
+    Which units carry the code is drawn at random, so that every unit is seen on its own.
     """
     loop = STIMULUS_LOOP
     x1 = x2 = 0.0
-    states, selects = [], []
-    for first, second in zip(u1, u0):
-        y = loop["a1"] * x1 + loop["a2"] * x2 + loop["inverse_e"] * second
-        following = x2 + x1
+    selects = np.empty((len(u1), 4))
+    for n, level in enumerate(u1):
+        applied = level - CORRECTION_X1 * x1 - CORRECTION_X2 * x2
         def cost(code):
-            next_x1 = x1 + first - loop["dac"] * (2 * code - 4) - loop["resonator"] * x2
-            return next_x1 ** 2 + (following + next_x1) ** 2
+            next_x1 = x1 + applied - loop["dac"] * (2 * code - 4) - loop["resonator"] * x2
+            return next_x1 ** 2 + (x2 + x1 + next_x1) ** 2
         code = min(range(5), key=cost)
         units = -np.ones(4)
         units[rng.permutation(4)[:code]] = 1.0
-        states.append((x1, x2, y))
-        selects.append(units)
-        x1, x2 = x1 + first - loop["dac"] * units.sum() - loop["resonator"] * x2, following
-    return np.array(states), np.array(selects)
+        selects[n] = units
+        x1, x2 = x1 + applied - loop["dac"] * units.sum() - loop["resonator"] * x2, x2 + x1
+    return selects
 
 
 def stimulus(warmup=WARMUP_CYCLES, cycles=FIT_CYCLES):
-    """Input and selects for the charge-transfer run.
+    """Input and selects for the charge-transfer run, designed for the coefficients' errors.
 
-    Candidates are drawn from fixed seeds, so every corner gets the same stimulus, and a mismatch
-    sample the same after a longer warm-up.
-    We keep the one whose integrator 1 coefficients would come out with the smallest relative
-    error for a given residual, which is nearly always the resonator's.
+    Random inputs with steered codes give the starting points. A search from the best of them
+    then moves one input level or turns one unit over at a time and keeps every change that
+    lowers the design cost. Every seed is fixed, so every corner and sample gets the same stimulus.
     """
-    scales = np.array([1.0, 1.0] + [STIMULUS_LOOP["dac"]] * 4 + [STIMULUS_LOOP["resonator"]])
     best = None
     for candidate in range(STIMULUS_CANDIDATES):
         rng = np.random.default_rng(1000 + candidate)
-        tone = 0.1 * np.sin(2 * np.pi * np.arange(cycles) / cycles + rng.uniform(0, 2 * np.pi))
-        wave = tone + rng.uniform(-0.3, 0.3, cycles)
-        u1 = np.concatenate([np.zeros(warmup), wave])
-        # the adder samples in phase 2 the level that integrator 1 sampled half a cycle before
-        u0 = np.concatenate([[0.0], u1[:-1]])
-        states, selects = steered_loop(u1, u0, rng)
-        if np.abs(states).max() > STIMULUS_STATE_LIMIT:
-            continue
-        fitted = slice(warmup, warmup + cycles)
-        matrix = int1_columns(states[fitted, 0], states[fitted, 1], u1[fitted], selects[fitted])
-        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-            continue
-        spread = np.sqrt(np.diag(np.linalg.inv(matrix.T @ matrix)))[:scales.size] / scales
-        if best is None or spread.max() < best[0]:
-            best = (spread.max(), u1, u0, selects)
-    if best is None:
+        u1 = np.concatenate([np.zeros(warmup), rng.uniform(-0.3, 0.3, cycles)])
+        selects = steered_selects(u1, rng)
+        cost = design_cost(u1, selects, warmup)
+        if best is None or cost < best[0]:
+            best = (cost, u1, selects)
+    cost, u1, selects = best
+    if not np.isfinite(cost):
         raise MeasurementError("no stimulus candidate keeps the ideal loop inside its swing")
-    _, u1, u0, selects = best
+    rng = np.random.default_rng(STIMULUS_SEARCH_SEED)
+    for _ in range(STIMULUS_SEARCH_STEPS):
+        trial_u1, trial_selects = u1.copy(), selects.copy()
+        cycle = rng.integers(warmup - 1, warmup + cycles)
+        if rng.random() < 0.5:
+            trial_u1[cycle] = np.clip(trial_u1[cycle] + rng.normal(0, 0.08), -0.6, 0.6)
+        else:
+            trial_selects[cycle, rng.integers(4)] *= -1
+        trial = design_cost(trial_u1, trial_selects, warmup)
+        if trial < cost:
+            cost, u1, selects = trial, trial_u1, trial_selects
+    # the adder samples in phase 2 the level that integrator 1 sampled half a cycle before
+    u0 = np.concatenate([[0.0], u1[:-1]])
     return {"u1": u1, "u0": u0, "selects": selects}
 
 
-# decks
+# stimulus files of the bench decks
 
-def _deck_head(title, header, netlist):
-    return f"""* {title}
-.include {header}
-.include {netlist}
-"""
+def netlist_include(header, netlist):
+    """The kit and cells that signoff supplies, then the loop filter and quantizer above them."""
+    paths = (header, netlist, ROOT / "cells" / "loop_filter.spice", ROOT / "cells" / "quantizer.spice")
+    return "".join(f".include {path}\n" for path in paths)
 
 
-def loop_deck(header, netlist, vdd, drive, netlist_text):
-    """Integrator 1, integrator 2 and the adder with the real phases and drivers, open loop."""
+def loop_stimulus(vdd, drive, netlist_text):
+    """Input, selects, input correction and operating-point bleeds of benches/model_loop.sp."""
     cycles = len(drive["u1"])
     edges = [cycle * PERIOD + INPUT_EDGE for cycle in range(cycles)]
     levels = [0.0] + list(drive["u1"])
@@ -161,90 +187,23 @@ def loop_deck(header, netlist, vdd, drive, netlist_text):
         "vinn": pwl([VCM - level / 2 for level in levels], edges),
     }
     select_edges = [cycle * PERIOD + SELECT_EDGE for cycle in range(cycles)]
-    selects = []
-    for unit in range(4):
-        high = [drive["selects"][0][unit] > 0] + [value > 0 for value in drive["selects"][:, unit]]
-        selects.append(pwl([vdd if level else 0.0 for level in high], select_edges))
-    sources = "\n".join(
-        f"v{name} {name}_raw 0 {text}\nb{name} {name}_source {name}_raw v={sign}v(correction)/2\n"
-        f"r{name} {name}_source {name} {SOURCE_OHMS}"
-        for (name, text), sign in zip(inputs.items(), ("", "-")))
+    lines = ["* input, with the correction added on each side"]
+    for (name, text), sign in zip(inputs.items(), ("", "-")):
+        lines += [f"v{name} {name}_raw 0 {text}",
+                  f"b{name} {name}_source {name}_raw v={sign}v(correction)/2",
+                  f"r{name} {name}_source {name} {SOURCE_OHMS}"]
     # Off in the operating point, where the feedback let ff_cold settle with its common modes near
     # the rail.
-    sources += (f"\nbcorrection correction 0 v=time > 0 ? -{CORRECTION_X1}*(v(x1p)-v(x1n))"
-                f"-{CORRECTION_X2}*(v(x2p)-v(x2n)) : 0")
-    sources += "\n" + "\n".join(
-        f"vsel{unit} sel{unit}_source 0 {text}\nrsel{unit} sel{unit}_source sel{unit} {SOURCE_OHMS}"
-        for unit, text in enumerate(selects))
-    saved = " ".join(f"v({node})" for node in LOOP_NODES)
-    stop = cycles * PERIOD
-    servos = "\n".join(operating_point_servos(netlist_text))
-    return _deck_head("loop filter charge transfer, open loop", header, netlist) + f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
-rclk clk_source clk 50
-vvrefp vrefp_source 0 1.2
-rvrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 0.4
-rvrefn vrefn_source vrefn 10
-vvcm vcm_source 0 0.8
-rvcm vcm_source vcm 10
-vvcmi vcmi_source 0 0.3
-rvcmi vcmi_source vcmi 10
-iibias vdda ibias 10u
-ribias vdda ibias 1meg
-
-{sources}
-
-xbias ibias nbias ncas pbias pcas vdda 0 bias
-xclock clk ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db ph2dac latch vddd 0 clock_phases
-xdrive sel0 sel1 sel2 sel3 ph2dac
-+ dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
-+ dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3 vddd 0 dac_driver
-xint1 vinp vinn x2p x2n
-+ dacp0 dacp1 dacp2 dacp3 dacpb0 dacpb1 dacpb2 dacpb3
-+ dacn0 dacn1 dacn2 dacn3 dacnb0 dacnb1 dacnb2 dacnb3
-+ ph1 ph1b ph2 ph2b ph1d ph2d ph2db vrefp vrefn vcm vcmi x1p x1n
-+ nbias ncas pbias pcas vdda 0 integrator1
-xint2 x1p x1n ph1 ph1b ph2 ph2b ph1d ph2d ph2db vcm vcmi x2p x2n
-+ nbias ncas pbias pcas vdda 0 integrator2
-xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
-+ vcm vcmi vp vn nbias ncas pbias pcas vdda 0 adder
-
-* The four comparators' 0.4 pF couplings, lumped, with their gates reset in phase 2 as the
-* comparators' own lvt switches do. The real quantizer in their place kicks the shared bias at the
-* start, which takes the common modes out of range for several cycles at ss_cold, and it costs a
-* fifth more a cycle.
-xload vp vn ph2 ph2b vcm vdda 0 loadcaps
-.subckt loadcaps vp vn ph2 ph2b vcm vdda vss
-xcp vp gp sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-xcn vn gn sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-xgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xgn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xsnp gp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xspp gp ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnn gn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xspn gn ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends loadcaps
-
-* Operating point only: the integrators have no DC path at their summing nodes and the SC CMFB
-* none at its control node, so 1 Gohm bleeds give each its settled value. The summing nodes follow
-* their own output's difference, which closes the differential loop at DC; without it a mismatch
-* sample can start with an integrator at its rail. The bleeds' time constants are hundreds of
-* microseconds, far beyond the run.
-{servos}
-.options klu bypass=1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran 0.1n {stop:.6g} 0 1n
-wrdata loop.txt {saved}
-.endc
-.end
-"""
+    lines += ["", f"bcorrection correction 0 v=time > 0 ? -{CORRECTION_X1}*(v(x1p)-v(x1n))"
+              f"-{CORRECTION_X2}*(v(x2p)-v(x2n)) : 0", "", "* DAC selects"]
+    for unit in range(4):
+        high = [drive["selects"][0][unit] > 0] + [value > 0 for value in drive["selects"][:, unit]]
+        text = pwl([vdd if level else 0.0 for level in high], select_edges)
+        lines += [f"vsel{unit} sel{unit}_source 0 {text}",
+                  f"rsel{unit} sel{unit}_source sel{unit} {SOURCE_OHMS}"]
+    lines += ["", "* operating point only", *operating_point_servos(netlist_text),
+              "", f".csparam stop_time={cycles * PERIOD:.6g}"]
+    return "\n".join(lines) + "\n"
 
 
 def cmfb_reference(subckts, stage):
@@ -261,25 +220,30 @@ def cmfb_reference(subckts, stage):
 
 
 def operating_point_servos(netlist_text):
-    """Bleeds that hold each stage at the SC CMFB's own equilibrium in the operating point.
+    """1 Gohm bleeds that hold each stage at its own equilibrium in the operating point.
 
-    The SC CMFB settles where the output common mode lies as far above vcm as its control net
-    lies above its reference, so the servo sets that, and the banks start with their final charge.
+    The integrators have no DC path at their summing nodes and the SC CMFB none at its control
+    node. The SC CMFB settles where the output common mode lies as far above vcm as its control
+    net lies above its reference, so the bleed sets that, and the banks start with their final
+    charge. Each summing node follows its own output's difference, which closes the differential
+    loop at DC; without it a mismatch sample can start with an integrator at its rail. The bleeds'
+    time constants are hundreds of microseconds, far beyond the run.
     """
     subckts = coefficients.read_subckts(netlist_text)
     lines = []
-    for instance, stage, (p, n) in (("xint1", "integrator1", ("x1p", "x1n")),
-                                    ("xint2", "integrator2", ("x2p", "x2n")),
-                                    ("xadder", "adder", ("vp", "vn"))):
+    for label, stage, (p, n) in (("int1", "integrator1", ("x1p", "x1n")),
+                                 ("int2", "integrator2", ("x2p", "x2n")),
+                                 ("adder", "adder", ("vp", "vn"))):
+        instance = f"xloop.x{label}"
         reference = f"{instance}.{cmfb_reference(subckts, stage)}"
-        lines.append(f"b{instance}cm {instance}_cmset 0 v=v({reference})+(v({p})+v({n}))/2-v(vcm)")
-        lines.append(f"r{instance}cm {instance}_cmset {instance}.cmfb 1g")
-        if instance == "xadder":
+        lines.append(f"b{label}cm {label}_cmset 0 v=v({reference})+(v({p})+v({n}))/2-v(vcm)")
+        lines.append(f"r{label}cm {label}_cmset {instance}.cmfb 1g")
+        if label == "adder":
             continue
         # a side's output feeds back to its own summing node through the integration capacitor
         for side, sign in (("p", "+"), ("n", "-")):
-            lines.append(f"b{instance}s{side} {instance}_sum{side}set 0 v=v(vcmi){sign}(v({p})-v({n}))/2")
-            lines.append(f"r{instance}s{side} {instance}_sum{side}set {instance}.sum{side} 1g")
+            lines.append(f"b{label}s{side} {label}_sum{side}set 0 v=v(vcmi){sign}(v({p})-v({n}))/2")
+            lines.append(f"r{label}s{side} {label}_sum{side}set {instance}.sum{side} 1g")
     return lines
 
 
@@ -291,12 +255,11 @@ def quantizer_drive():
             for threshold in THRESHOLDS]
 
 
-def quantizer_deck(header, netlist, vdd):
-    """Ladder and four comparators as the quantizer wires them, each on its own adder-like input."""
+def comparator_stimulus():
+    """Each comparator's input of benches/model_comparators.sp, one ramp a comparator."""
     drives = quantizer_drive()
     lines = []
-    taps = [("t1", "t4"), ("t2", "t3"), ("t3", "t2"), ("t4", "t1")]
-    for index, (levels, (tp, tn)) in enumerate(zip(drives, taps)):
+    for index, levels in enumerate(drives):
         # phase 1 window from 1.5 to 26.5 ns, as the adder amplifies; at vcm in phase 2
         points_p, points_n = [(0.0, VCM)], [(0.0, VCM)]
         for cycle, level in enumerate(levels):
@@ -309,165 +272,17 @@ def quantizer_deck(header, netlist, vdd):
             text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
             lines.append(f"vin{index + 1}{name} in{index + 1}{name}_source 0 pwl({text})")
             lines.append(f"rin{index + 1}{name} in{index + 1}{name}_source in{index + 1}{name} 3k")
-        lines.append(f"xcomp{index + 1} in{index + 1}p in{index + 1}n {tp} {tn} ph2 ph2b latch "
-                     f"q{index + 1} nbias pbias vdda vddd 0 comparator")
-        lines.append(f"cq{index + 1} q{index + 1} 0 5f")
-    stop = len(drives[0]) * PERIOD
-    saved = " ".join(f"v({node})" for node in CODE_NODES)
-    comparators = "\n".join(lines)
-    return _deck_head("comparator trip points", header, netlist) + f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvrefp vrefp_source 0 1.2
-rvrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 0.4
-rvrefn vrefn_source vrefn 10
-iibias vdda ibias 10u
-ribias vdda ibias 1meg
-xbias ibias nbias ncas pbias pcas vdda 0 bias
-
-* phases as the quantizer bench drives them
-vph2 ph2s 0 pulse(0 {vdd} 26.5n 0.2n 0.2n 23.3n 50n)
-vph2b ph2bs 0 pulse({vdd} 0 26.5n 0.2n 0.2n 23.3n 50n)
-vlatch latchs 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
-rph2 ph2s ph2 200
-rph2b ph2bs ph2b 200
-rlatch latchs latch 200
-
-xladder vrefp vrefn t1 t2 t3 t4 0 ladder
-{comparators}
-
-.options klu bypass=1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran 0.1n {stop:.6g} 0 1n
-wrdata quantizer.txt {saved}
-.endc
-.end
-"""
-
-
-def noise_deck(header, netlist, vdd):
-    """OTA1 and integrator 2's OTA, each in its integration-phase loop with its own bias.
-
-    The held variance is an estimate. ngspice has no periodic noise analysis and its devices are
-    silent in a transient, so we integrate each OTA's own output noise in the integration phase,
-    held at DC, from 10 kHz up, and take that as the variance frozen when the phase ends. Flicker
-    noise below the band edge is counted as if it were white.
-    """
-    return _deck_head("OTA noise in the integration phase", header, netlist) + f"""
-vvdda vdda 0 {vdd}
-vvcmi vcmi_source 0 0.3
-rvcmi vcmi_source vcmi 10
-vvrefp vrefp_source 0 1.2
-rvrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 0.4
-rvrefn vrefn_source vrefn 10
-
-* integration phase held at DC
-vph1 ph1 0 0
-vph1b ph1b 0 {vdd}
-vph2 ph2 0 {vdd}
-vph2b ph2b 0 0
-
-* first integrator
-vvcm1 vcm1_source 0 dc 0.8 ac 1
-rvcm1 vcm1_source vcm1 10
-ib1 vdda ibias1 10u
-rib1 vdda ibias1 1meg
-xbias1 ibias1 nbias1 ncas1 pbias1 pcas1 vdda 0 bias
-xota1 sum1p sum1n x1n x1p cm1 nbias1 ncas1 pbias1 pcas1 vdda 0 ota1
-xcmfb1 x1p x1n cm1 vcm1 pbias1 pcas1 ph1 ph1b ph2 ph2b vdda 0 cmfb
-xci1p0 sum1p x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1p1 sum1p x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1p2 sum1p x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1p3 sum1p x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1n0 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1n1 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1n2 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xci1n3 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xs1p top1p ph2 sum1p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n top1n ph2 sum1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcu1p0 top1p bot1p0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1p1 top1p bot1p1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1p2 top1p bot1p2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1p3 top1p bot1p3 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1n0 top1n bot1n0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1n1 top1n bot1n1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1n2 top1n bot1n2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcu1n3 top1n bot1n3 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xd1p0 bot1p0 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1p1 bot1p1 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1p2 bot1p2 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p3 bot1p3 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1n0 bot1n0 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1n1 bot1n1 0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1n2 bot1n2 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1n3 bot1n3 vdda vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcr1p top1p botr1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
-xcr1n top1n botr1n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
-xr1p botr1p ph2 vcm1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr1n botr1n ph2 vcm1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the next stages sample x1 in phase 1, so their switches are open here
-xl1p x1p load1p ph1 vdda 0 switch_boot wmain=1
-xl1n x1n load1n ph1 vdda 0 switch_boot wmain=1
-xcl1p load1p vcm1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcl1n load1n vcm1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-
-* second integrator
-vvcm2 vcm2_source 0 dc 0.8 ac 1
-rvcm2 vcm2_source vcm2 10
-ib2 vdda ibias2 10u
-rib2 vdda ibias2 1meg
-xbias2 ibias2 nbias2 ncas2 pbias2 pcas2 vdda 0 bias
-xota2 sum2p sum2n x2n x2p cm2 nbias2 ncas2 pbias2 pcas2 vdda 0 ota_integrator size=0.5
-xcmfb2 x2p x2n cm2 vcm2 pbias2 pcas2 ph1 ph1b ph2 ph2b vdda 0 cmfb
-xci2p sum2p x2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xci2n sum2n x2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xs2p top2p ph2 sum2p 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n top2n ph2 sum2n 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcs2p top2p bot2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcs2n top2n bot2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xb2p bot2p ph2 vcm2 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xb2n bot2n ph2 vcm2 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl2p x2p load2p ph1 vdda 0 switch_boot wmain=1
-xl2n x2n load2n ph1 vdda 0 switch_boot wmain=1
-xcl2p load2p vcm2 sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-xcl2n load2n vcm2 sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-
-* Operating point only: 1 Gohm bleeds stand in for the charge that the switching sets on the
-* summing nodes and in the CMFB, as in the OTA loop benches. They sit far below the noise band.
-rb1p sum1p vcmi 1g
-rb1n sum1n vcmi 1g
-bcm1 cmset1 0 v=v(nbias1)+(v(x1p)+v(x1n))/2-v(vcm1)
-rbc1 cmset1 cm1 1g
-rb2p sum2p vcmi 1g
-rb2n sum2n vcmi 1g
-bcm2 cmset2 0 v=v(nbias2)+(v(x2p)+v(x2n))/2-v(vcm2)
-rbc2 cmset2 cm2 1g
-
-.control
-set num_threads=1
-noise v(x1p,x1n) vvcm1 dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1
-print all > noise_ota1.txt
-noise v(x2p,x2n) vvcm2 dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1
-print all > noise_ota2.txt
-.endc
-.end
-"""
+    lines.append(f".csparam stop_time={len(drives[0]) * PERIOD:.6g}")
+    return "\n".join(lines) + "\n"
 
 
 # runs
 
-def start_ngspice(work, name, text):
-    deck = work / f"{name}.sp"
-    deck.write_text(text)
+def start_ngspice(work, name):
+    """Run benches/NAME.sp in the work folder, where its stimulus files are."""
     log = open(work / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
-                               stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", str(BENCHES / f"{name}.sp")], cwd=work,
+                               stdout=log, stderr=subprocess.STDOUT)
     return process, log
 
 
@@ -517,24 +332,31 @@ def correction_at(table, cycles, offset):
     return np.interp(instants, time, signal)
 
 
-def least_squares(columns, target, kept=None):
-    """Coefficients of target against the columns, and the rms residual.
+def least_squares(columns, target, kept=None, strict=True):
+    """Coefficients of target against the columns, the rms residual and each standard error.
 
     Columns past the first kept ones are fitted but left out of the residual, which is then
-    what the equation of the kept columns alone misses.
+    what the equation of the kept columns alone misses. The standard errors take the whole
+    fit's residual as independent noise on every sample. Unless strict, a column that carries
+    nothing gets a zero coefficient and an infinite error rather than stopping the fit.
     """
     matrix = np.column_stack(columns)
     target = np.asarray(target, dtype=float)
-    if matrix.shape[0] != target.size or matrix.shape[0] <= matrix.shape[1]:
-        raise MeasurementError(f"{target.size} samples for {matrix.shape[1]} coefficients")
+    rows, count = matrix.shape
+    if rows != target.size or rows <= count:
+        raise MeasurementError(f"{target.size} samples for {count} coefficients")
     if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(target))):
         raise MeasurementError("a fit sample is not a number")
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise MeasurementError("the stimulus does not excite every coefficient")
-    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    kept = matrix.shape[1] if kept is None else kept
+    solution, _, rank, _ = scipy.linalg.lstsq(matrix, target)
+    kept = count if kept is None else kept
     residual = target - matrix[:, :kept] @ solution[:kept]
-    return solution, float(np.sqrt(np.mean(residual ** 2)))
+    variance = float(np.sum((target - matrix @ solution) ** 2)) / (rows - count)
+    if rank < count:
+        if strict:
+            raise MeasurementError("the stimulus does not excite every coefficient")
+        return solution, float(np.sqrt(np.mean(residual ** 2))), np.full(count, np.inf)
+    errors = np.sqrt(variance * np.diag(scipy.linalg.inv(matrix.T @ matrix)))
+    return solution, float(np.sqrt(np.mean(residual ** 2))), errors
 
 
 def int1_columns(x1, x2, u1, selects):
@@ -549,7 +371,7 @@ def int1_columns(x1, x2, u1, selects):
                             -x2[now], np.ones(x1.size - 1), u1[later]])
 
 
-def fit_loop(x1, x2, y, u1, u0, selects, residue):
+def fit_loop(x1, x2, y, u1, u0, selects, residue, strict=True):
     """The three loop equations from samples of consecutive cycles.
 
     residue[n] is the adder's output difference at the end of the phase 2 before y[n]. Where
@@ -563,17 +385,24 @@ def fit_loop(x1, x2, y, u1, u0, selects, residue):
     now, later = slice(0, -1), slice(1, None)
     ones = np.ones(x1.size - 1)
     matrix = int1_columns(x1, x2, u1, selects)
-    first, first_rms = least_squares(list(matrix.T), x1[later], kept=8)
-    _, extended_rms = least_squares(list(matrix.T), x1[later])
-    # one standard error of the resonator gain, from the residual of the whole fit
-    freedom = matrix.shape[0] - matrix.shape[1]
-    spread = extended_rms * math.sqrt(matrix.shape[0] / max(freedom, 1)) * math.sqrt(
-        np.linalg.inv(matrix.T @ matrix)[6, 6])
-    second, second_rms = least_squares([x2[now], x1[now], ones], x2[later])
+    first, first_rms, first_errors = least_squares(list(matrix.T), x1[later], 8, strict)
+    _, whole_rms, _ = least_squares(list(matrix.T), x1[later], None, strict)
+    second, second_rms, second_errors = least_squares([x2[now], x1[now], ones], x2[later], None,
+                                                      strict)
     adder_columns = [x1, x2, u0, np.ones(x1.size)]
     if np.std(residue) > RESIDUE_FLOOR:
         adder_columns.append(residue)
-    adder, adder_rms = least_squares(adder_columns, y, kept=4)
+    adder, adder_rms, adder_errors = least_squares(adder_columns, y, 4, strict)
+    # each gain's standard error in % of the gain
+    relative = lambda values, errors, index: float(100 * errors[index] / abs(values[index]))
+    gain_errors = {
+        "int1_input_gain": relative(first, first_errors, 1),
+        **{f"int1_dac{unit}_gain": relative(first, first_errors, 2 + unit) for unit in range(4)},
+        "int2_gain": relative(second, second_errors, 1),
+        "adder_x1_gain": relative(adder, adder_errors, 0),
+        "adder_x2_gain": relative(adder, adder_errors, 1),
+        "adder_input_gain": relative(adder, adder_errors, 2),
+    }
     return {
         "int1": {"pole": first[0], "input_gain": first[1], "dac_gains": list(first[2:6]),
                  "resonator_gain": first[6], "offset_v": first[7]},
@@ -583,8 +412,11 @@ def fit_loop(x1, x2, y, u1, u0, selects, residue):
         "fit": {"int1_rms_residual_v": first_rms, "int2_rms_residual_v": second_rms,
                 "adder_rms_residual_v": adder_rms, "cycles": int(x1.size)},
         "int1_feedthrough": first[8],
-        "int1_resonator_error": spread,
         "adder_memory": adder[4] if adder.size > 4 else 0.0,
+        "gain_errors_pct": gain_errors,
+        "resonator_error_pct": relative(first, first_errors, 6),
+        "int1_pole_error": float(first_errors[0]),
+        "int1_fit_residual_v": whole_rms,
     }
 
 
@@ -710,27 +542,27 @@ def characterise(work, header, netlist, corner, vdd, temperature_c, seed):
     return characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed)[0]
 
 
-def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed,
-                             out_of_range_ok=False):
-    """The block figures, and the figures that only show how far to trust them.
+def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, seed):
+    """The block figures, and the figures that show how far to trust them.
 
-    A run whose outputs leave the linear range raises, unless out_of_range_ok is set: then it is
-    fitted all the same, and checks["swing_v"] tells the caller that the fit is not to be trusted.
+    A fit is never refused here: a run that leaves the linear range or fits badly returns its
+    figures all the same, and the caller judges the checks.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
-    warmup = WARMUP_CYCLES if seed < 0 else SAMPLE_WARMUP_CYCLES
-    drive = stimulus(warmup=warmup)
+    drive = stimulus()
     cycles = len(drive["u1"])
 
+    (work / "netlist.spice").write_text(netlist_include(header, netlist))
+    (work / "loop_stimulus.spice").write_text(loop_stimulus(vdd, drive, netlist_text))
+    (work / "comparator_stimulus.spice").write_text(comparator_stimulus())
+
     # The long loop-filter run goes first and the short ones follow it on a second core.
-    loop = start_ngspice(work, "model_loop", loop_deck(header, netlist, vdd, drive, netlist_text))
+    loop = start_ngspice(work, "model_loop")
     try:
-        short = start_ngspice(work, "model_quantizer", quantizer_deck(header, netlist, vdd))
-        finish_ngspice(work, "model_quantizer", *short)
-        short = start_ngspice(work, "model_noise", noise_deck(header, netlist, vdd))
-        finish_ngspice(work, "model_noise", *short)
+        for name in ("model_comparators", "model_noise"):
+            finish_ngspice(work, name, *start_ngspice(work, name))
     except BaseException:
         loop[0].kill()
         loop[0].wait()
@@ -739,12 +571,10 @@ def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, 
 
     table = read_table(work / "loop.txt", ["time"] + [f"v({node})" for node in LOOP_NODES])
     samples = held_samples(table, cycles)
-    kept = slice(warmup, cycles)
+    kept = slice(WARMUP_CYCLES, cycles)
     # the reset before y[n] ends in cycle n - 1, so the first cycle is never fitted
     residue = held_samples(table, cycles, RESET_OFFSET)["y"][kept.start - 1:cycles - 1]
     swing = max(float(samples[f"{name}_swing"][kept].max()) for name in ("x1", "x2", "y"))
-    if swing > SWING_LIMIT and not out_of_range_ok:
-        raise MeasurementError(f"an OTA output went {swing:.3f} V from vcm, outside the linear range")
     # Integrator 1 takes the input at the end of phase 1 and the adder at the end of the phase 2
     # before, and the correction moves while the integrators settle in phase 2.
     applied_u1 = drive["u1"] + correction_at(table, cycles, HOLD_OFFSET)
@@ -773,10 +603,17 @@ def characterise_with_checks(work, header, netlist, corner, vdd, temperature_c, 
     figures = json.loads(json.dumps(figures, default=float))
     _finite(figures, "blocks")
     (work / "blocks.json").write_text(json.dumps(figures, indent=2) + "\n")
-    return figures, {"swing_v": swing, "int1_feedthrough": float(loop_figures["int1_feedthrough"]),
-                     "int1_resonator_error": float(loop_figures["int1_resonator_error"]),
-                     "adder_reset_residue": float(np.sqrt(np.mean(residue ** 2))),
-                     "adder_memory": float(loop_figures["adder_memory"])}
+    checks = {
+        "swing_v": swing,
+        "int1_feedthrough": float(loop_figures["int1_feedthrough"]),
+        "gain_errors_pct": loop_figures["gain_errors_pct"],
+        "resonator_error_pct": loop_figures["resonator_error_pct"],
+        "int1_pole_error": loop_figures["int1_pole_error"],
+        "int1_fit_residual_v": loop_figures["int1_fit_residual_v"],
+        "adder_reset_residue": float(np.sqrt(np.mean(residue ** 2))),
+        "adder_memory": float(loop_figures["adder_memory"]),
+    }
+    return figures, checks
 
 
 def signoff_arguments(environment=os.environ):
@@ -800,6 +637,7 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     printed = {
+        "int1_pole": figures["int1"]["pole"],
         "int1_input_gain": figures["int1"]["input_gain"],
         "int1_resonator_gain": figures["int1"]["resonator_gain"],
         "int2_gain": figures["int2"]["gain"],
@@ -808,8 +646,8 @@ def main():
         "adder_input_gain": figures["adder"]["input_gain"],
         "int1_rms_residual_mv": 1e3 * figures["fit"]["int1_rms_residual_v"],
         "int1_feedthrough": checks["int1_feedthrough"],
-        "int1_resonator_sigma_pct": 100 * checks["int1_resonator_error"]
-        / figures["int1"]["resonator_gain"],
+        "int1_resonator_error_pct": checks["resonator_error_pct"],
+        "gain_error_pct": max(checks["gain_errors_pct"].values()),
         "swing_v": checks["swing_v"],
         "adder_reset_residue_mv": 1e3 * checks["adder_reset_residue"],
         "adder_memory": checks["adder_memory"],
@@ -818,6 +656,8 @@ def main():
     }
     for unit, gain in enumerate(figures["int1"]["dac_gains"]):
         printed[f"int1_dac{unit}_gain"] = gain
+    for name, error in checks["gain_errors_pct"].items():
+        printed[f"{name}_error_pct"] = error
     for index, threshold in enumerate(figures["quantizer"]["thresholds_v"]):
         printed[f"threshold{index + 1}_mv"] = 1e3 * threshold
     for name, value in printed.items():

@@ -51,6 +51,7 @@ def deck_text(root, header, netlist, vid, seconds):
 .include {header}
 .include {netlist}
 .include {root}/benches/whole_options.spice
+.include {root}/cells/loop_filter.spice
 .include {root}/cells/quantizer.spice
 .include {root}/cells/dwa_bridges.spice
 .include {root}/cells/modulator.spice

@@ -148,6 +148,13 @@ def overload_count(y, thresholds):
     return int(np.count_nonzero((y > high) | (y < low)))
 
 
+def overload_margin_v(y, thresholds):
+    """How far the quantizer input stays inside its overload limits, negative once beyond."""
+    low, high = overload_limits_v(thresholds)
+    y = np.asarray(y)
+    return float(min(high - y.max(), y.min() - low))
+
+
 def headroom_db(thresholds, level_dbfs=OVERLOAD_LEVEL_DBFS):
     return 20 * math.log10(FULL_SCALE_V * 10 ** (level_dbfs / 20) / full_scale_v(thresholds))
 
@@ -232,8 +239,11 @@ def _drives(blocks, u0, u1, x1_noise, x2_noise):
     return first, second, direct
 
 
-def simulate(blocks, u0, u1, x1_noise=None, x2_noise=None, dwa=True):
-    """Codes and quantizer inputs of the loop from rest; u0 leads u1 by half a cycle."""
+def simulate(blocks, u0, u1, x1_noise=None, x2_noise=None, dwa=True, states=False):
+    """Codes and quantizer inputs of the loop from rest; u0 leads u1 by half a cycle.
+
+    With states set, x1, x2 and the units turned on in each cycle follow as well.
+    """
     int1, int2, adder = blocks["int1"], blocks["int2"], blocks["adder"]
     count = len(u1)
     first, second, direct = (terms.tolist() for terms in
@@ -248,14 +258,20 @@ def simulate(blocks, u0, u1, x1_noise=None, x2_noise=None, dwa=True):
     pointer = 0
     codes = [0] * count
     ys = [0.0] * count
+    trace = []
     for n in range(count):
         y = gain_x1 * x1 + gain_x2 * x2 + direct[n]
         code = (y > t1) + (y > t2) + (y > t3) + (y > t4)
+        if states:
+            trace.append((x1, x2, selects(pointer, code)))
         x1, x2 = (pole1 * x1 - resonator * x2 + first[n] - feedback[pointer][code],
                   pole2 * x2 + gain2 * x1 + second[n])
         pointer = (pointer + advance * code) % UNITS
         codes[n] = code
         ys[n] = y
+    if states:
+        x1s, x2s, units = zip(*trace)
+        return np.array(codes), np.array(ys), np.array(x1s), np.array(x2s), np.array(units)
     return np.array(codes), np.array(ys)
 
 
@@ -389,11 +405,13 @@ def figures(blocks):
     sndr = averaged_sndr_db(record_powers(tone_runs(blocks, SNDR_LEVEL_DBFS)))
     thresholds = blocks["quantizer"]["thresholds_v"]
     # start-up counts too: the loop starts from rest with the tone already on
-    overloads = sum(overload_count(y, thresholds)
-                    for _, y in tone_runs(blocks, OVERLOAD_LEVEL_DBFS))
+    loud = [y for _, y in tone_runs(blocks, OVERLOAD_LEVEL_DBFS)]
+    overloads = sum(overload_count(y, thresholds) for y in loud)
     return {
         "sndr_db": sndr,
         "overloads": overloads,
+        "overload_margin_mv": 1e3 * min(overload_margin_v(y, thresholds) for y in loud),
+        "overload_free": 1 if overloads == 0 else 0,
         "headroom_db": headroom_db(thresholds),
         "mismatch_pass": 1 if sndr >= MISMATCH_PASS_DB else 0,
     }

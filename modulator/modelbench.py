@@ -2,21 +2,53 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from modulator import blocks, model
 
 # the specification judges the loss budget at the slow hot corner
 LOSS_TABLE_CORNER = "ss_hot"
+CONFIGURATION = blocks.ROOT / "signoff" / "modulator.toml"
+# Figures that say whether the block run can be trusted. Their limits are those of the
+# configuration's mismatch rows, and a sample beyond any of them counts as a miss.
+FIT_FIGURES = ("block_swing_v", "fit_gain_error_pct", "fit_resonator_error_pct", "int1_pole",
+               "int1_residual_mv")
 
 
-def judged(results, swing):
-    """A sample whose block run left the fit's linear range counts as a miss of the yield."""
-    if swing > blocks.SWING_LIMIT:
-        print(f"the block run went {swing:.3f} V from vcm, beyond {blocks.SWING_LIMIT} V: "
-              "its fit is not trusted and the sample counts as a miss", file=sys.stderr)
-        return {**results, "mismatch_pass": 0}
-    return results
+def fit_bounds(path=CONFIGURATION):
+    """The least and greatest value of each fit figure that its mismatch row allows."""
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    bounds = {}
+    for row in rows:
+        name = row.get("figure", "").removeprefix("model.")
+        if name in FIT_FIGURES and "samples" in row:
+            bounds[name] = (row.get("min", -float("inf")), row.get("max", float("inf")))
+    missing = sorted(set(FIT_FIGURES) - set(bounds))
+    if missing:
+        raise SystemExit(f"model: {path} has no mismatch row on {', '.join(missing)}")
+    return bounds
+
+
+def fit_figures(checks):
+    return {
+        "block_swing_v": checks["swing_v"],
+        "fit_gain_error_pct": max(checks["gain_errors_pct"].values()),
+        "fit_resonator_error_pct": checks["resonator_error_pct"],
+        "int1_pole": checks["int1_pole"],
+        "int1_residual_mv": 1e3 * checks["int1_fit_residual_v"],
+    }
+
+
+def judged(results, fit, bounds):
+    """A sample whose block fit lies outside its bounds counts as a miss of both shares."""
+    outside = [name for name, value in fit.items()
+               if not bounds[name][0] <= value <= bounds[name][1]]
+    if not outside:
+        return results
+    print(f"the block fit is not trusted ({', '.join(outside)} out of bounds): the sample counts "
+          "as a miss", file=sys.stderr)
+    return {**results, "mismatch_pass": 0, "overload_free": 0}
 
 
 def main():
@@ -24,15 +56,17 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     arguments = blocks.signoff_arguments()
     corner, seed = arguments[2], arguments[5]
-    # A block run that leaves the linear range is fitted all the same and its figures printed, so
-    # that its rows fail rather than the run erroring; block_swing_v has its own rows.
-    figures_of_blocks, checks = blocks.characterise_with_checks(work, *arguments,
-                                                                out_of_range_ok=True)
+    bounds = fit_bounds()
+    figures_of_blocks, checks = blocks.characterise_with_checks(work, *arguments)
+    checks["int1_pole"] = figures_of_blocks["int1"]["pole"]
 
-    results = judged(model.figures(figures_of_blocks), checks["swing_v"])
-    for name in ("sndr_db", "overloads", "headroom_db", "mismatch_pass"):
+    fit = fit_figures(checks)
+    results = judged(model.figures(figures_of_blocks), fit, bounds)
+    for name in ("sndr_db", "overloads", "overload_margin_mv", "overload_free", "headroom_db",
+                 "mismatch_pass"):
         print(f"{name} = {results[name]:.6g}")
-    print(f"block_swing_v = {checks['swing_v']:.6g}")
+    for name, value in fit.items():
+        print(f"{name} = {value:.6g}")
     # what the adder's phase-2 reset leaves for the next decision, from the same block run
     print(f"adder_reset_residue_mv = {1e3 * checks['adder_reset_residue']:.6g}")
 

@@ -114,10 +114,23 @@ def test_stimulus_excites_every_unit_within_the_swing():
     drive = blocks.stimulus()
     cycles = blocks.WARMUP_CYCLES + blocks.FIT_CYCLES
     assert drive["u1"].size == drive["u0"].size == drive["selects"].shape[0] == cycles
-    states, _ = blocks.steered_loop(drive["u1"], drive["u0"], np.random.default_rng(1))
-    assert np.abs(drive["u1"]).max() < 0.8
+    states, _ = blocks.designed_states(drive["u1"], drive["selects"])
+    assert np.abs(states).max() <= blocks.STIMULUS_STATE_LIMIT
+    assert np.abs(drive["u1"]).max() <= 0.6
     kept = drive["selects"][blocks.WARMUP_CYCLES:]
     assert np.linalg.matrix_rank(np.column_stack([kept, np.ones(len(kept))])) == 5
+
+
+def test_stimulus_bounds_every_error_at_a_millivolt_of_residual():
+    drive = blocks.stimulus()
+    cost = blocks.design_cost(drive["u1"], drive["selects"], blocks.WARMUP_CYCLES)
+    # at 1 mV of residual every coefficient's standard error is inside its bound
+    assert cost * 1e-3 < 1
+
+
+def test_design_cost_refuses_a_stimulus_beyond_the_swing():
+    drive = blocks.stimulus()
+    assert blocks.design_cost(3 * drive["u1"], drive["selects"], blocks.WARMUP_CYCLES) == np.inf
 
 
 def test_stimulus_is_the_same_every_time():

@@ -200,7 +200,9 @@ def test_ideal_sqnr_near_the_plan():
 
 def test_no_overload_at_minus_one_dbfs_with_margin():
     blocks = model.nominal_blocks()
-    assert model.figures(blocks)["overloads"] == 0
+    results = model.figures(blocks)
+    assert results["overloads"] == 0 and results["overload_free"] == 1
+    assert results["overload_margin_mv"] > 0
     phases = [index * math.pi / 16 for index in range(16)]
     peak = model.peak_ratio(blocks, -1.0, phases, ktc=False, ota=False)
     print(f"ideal peak quantizer input at -1 dBFS over 16 phases: {peak:.3f} of full scale")
@@ -208,12 +210,20 @@ def test_no_overload_at_minus_one_dbfs_with_margin():
     assert 1.25 / peak - 1 >= 0.05
 
 
+def test_overload_margin_is_the_nearer_limit():
+    thresholds = [-0.3, -0.1, 0.1, 0.3]
+    assert model.overload_margin_v([0.2, -0.45, 0.48], thresholds) == pytest.approx(0.02)
+    assert model.overload_margin_v([0.0, -0.51], thresholds) == pytest.approx(-0.01)
+
+
 def test_overloads_counted_when_the_integration_capacitor_is_halved():
     blocks = model.nominal_blocks()
     blocks["int1"]["input_gain"] *= 2
     blocks["int1"]["dac_gains"] = [0.4] * 4
     blocks["int1"]["resonator_gain"] *= 2
-    assert model.figures(blocks)["overloads"] > 0
+    results = model.figures(blocks)
+    assert results["overloads"] > 0 and results["overload_free"] == 0
+    assert results["overload_margin_mv"] < 0
 
 
 def test_mean_code_at_dc_points():
@@ -293,7 +303,8 @@ def test_figures_repeat_within_their_cost():
     started = time.process_time()
     results = model.figures(blocks)
     assert time.process_time() - started < 10
-    assert set(results) == {"sndr_db", "overloads", "headroom_db", "mismatch_pass"}
+    assert set(results) == {"sndr_db", "overloads", "overload_margin_mv", "overload_free",
+                            "headroom_db", "mismatch_pass"}
     assert all(math.isfinite(value) for value in results.values())
     assert results == model.figures(blocks)
     assert results["mismatch_pass"] == (1 if results["sndr_db"] >= 53 else 0)

@@ -14,7 +14,7 @@ import numpy as np
 
 from modulator import measure
 from modulator.dcbench import PERIOD
-from modulator.powerpost import codes_and_selects
+from modulator.powerbench import codes_and_selects
 from modulator.waves import read_table
 
 SUPPLY = 1.8
