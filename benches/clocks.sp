@@ -74,10 +74,19 @@ meas tran ph1rise when v(ph1)=mid rise=1 td=140n
 meas tran ph1fall when v(ph1)=mid fall=1 td=100n
 meas tran ph1dfall when v(ph1d)=mid fall=1 td=100n
 
+* Bottom-plate advance at mid-supply
+meas tran ph2dfall when v(ph2d)=mid fall=1 td=140n
+let ph1d_advance = (ph1dfall - ph1fall) * 1e9
+let ph2d_advance = (ph2dfall - ph2fall) * 1e9
+let advance = min(ph1d_advance, ph2d_advance)
+
 echo "nonoverlap_ns = $&nonoverlap"
 echo "ph2dac_delay_ns = $&dacdelay"
 echo "edge_ns = $&slowest"
 echo "ph2dac_after_ph2_ns = $&after_ph2"
 echo "ph2dac_before_ph1d_ns = $&before_ph1d"
+echo "ph1d_advance_ns = $&ph1d_advance"
+echo "ph2d_advance_ns = $&ph2d_advance"
+echo "bottom_plate_advance_ns = $&advance"
 .endc
 .end

@@ -40,14 +40,22 @@ xp2b ph2a vss vss vddd vddd ph2b sky130_fd_sc_hd__inv_12
 xp2t1 ph2a vss vss vddd vddd p2t1 sky130_fd_sc_hd__inv_2
 xp2t2 p2t1 vss vss vddd vddd ph2 sky130_fd_sc_hd__inv_12
 
-* bottom-plate delay
-xd1 ph1n vss vss vddd vddd ph1dn sky130_fd_sc_hd__dlygate4sd1_1
-xd2 ph2a vss vss vddd vddd ph2da sky130_fd_sc_hd__dlygate4sd1_1
+* bottom-plate delay, 0.30 ns at ff_cold and 0.42 ns at tt
+* ph1d and ph2d are taken from ph1 and ph2 themselves rather than from the gates before them,
+* so the bottom-plate switches open after the top-plate ones at every corner. The delay is set by
+* the first inverter charging the capacitor. A series res_high_po_0p35 of 1 to 2 um added only
+* 8 to 20 ps, so there is none.
+xb1a ph1 vss vss vddd vddd b1c sky130_fd_sc_hd__inv_1 $ least load on ph1
+xcb1 b1c vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF
+xb1b b1c vss vss vddd vddd ph1da sky130_fd_sc_hd__inv_1
+xb2a ph2 vss vss vddd vddd b2c sky130_fd_sc_hd__inv_1 $ least load on ph2
+xcb2 b2c vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF
+xb2b b2c vss vss vddd vddd ph2da sky130_fd_sc_hd__inv_1
 
 * ph1d and ph1db
-xq1 ph1dn vss vss vddd vddd ph1d sky130_fd_sc_hd__inv_4
-xq1b1 ph1dn vss vss vddd vddd q1b1 sky130_fd_sc_hd__inv_2
-xq1b2 q1b1 vss vss vddd vddd ph1db sky130_fd_sc_hd__inv_4
+xq1b ph1da vss vss vddd vddd ph1db sky130_fd_sc_hd__inv_4
+xq1t1 ph1da vss vss vddd vddd q1t1 sky130_fd_sc_hd__inv_2
+xq1t2 q1t1 vss vss vddd vddd ph1d sky130_fd_sc_hd__inv_4
 
 * ph2d and ph2db
 xq2b ph2da vss vss vddd vddd ph2db sky130_fd_sc_hd__inv_4

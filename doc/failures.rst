@@ -353,6 +353,19 @@ ph2dac fell before ph2
    and 0.56 to 0.66 ns elsewhere, and ph2dac still falls 0.50 ns (ff_cold) to 1.63 ns (ss_cold) before
    ph1d rises (signoff sim, clocks, every corner).
 
+Bottom-plate advance of 66 ps at ff_cold
+   ph2d fell 0.066 ns after ph2 at ff_cold and 0.11 to 0.19 ns after it elsewhere, and ph1d 0.14 ns
+   after ph1 at ff_cold and 0.19 ns at tt, against 0.2 ns (signoff sim, clocks, every corner, with the
+   bottom_plate_advance figure added). Each delayed phase came through a dlygate4sd1 from the same
+   gate as its top-plate phase, so the advance was the difference of two path delays, and the delay
+   cell was hardly slower than the inv_2 and inv_12 that drive ph2. Fix: ph1d and ph2d now follow ph1
+   and ph2 themselves, through an inv_1 loaded by a 9 fF MIM capacitor and a second inv_1. With 3 fF
+   the advance was 0.25 ns at ff_cold (signoff sim, clocks, tt and ff_cold). With 9 fF it is 0.30 ns at
+   ff_cold, 0.42 ns at tt and 0.66 to 0.71 ns at ss_hot and ss_cold, and the generator has eight fewer
+   transistors. The rising edges move by as much, so ph2d now rises 0.38 ns (ff_cold) to 0.89 ns
+   (ss_cold) after ph2, and at ff_cold ph2d falls 0.24 ns before ph1 rises at 10% of vdd, where it
+   was 0.48 ns.
+
 Integrator 2 grounded still tracks DC
    The planted fault that ties both x2 nets to vss was meant to fail the 0.3 V row, but the dc run at
    tt and +0.3 V gave an error of 0.0% and a start-up of 16 cycles (signoff sim, dc, tt, vid=0.3, in a
