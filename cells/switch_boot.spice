@@ -9,8 +9,11 @@ xmcn clockb clock vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * wmain scales it with the sampled capacitor (1 um per 0.25 pF keeps tau near 0.1 ns)
 xmain in boot out vss sky130_fd_pr__nfet_01v8 w={wmain} l=0.15 ad={0.29*wmain} as={0.29*wmain} pd={2*wmain+0.58} ps={2*wmain+0.58}
 
-* boot capacitor, 80 fF against about 10 fF of gate and wiring
-xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+* boot capacitor, 0.3 pF
+* The drawn cell has about 14 fF of wiring on boot and top, and with the devices the extracted gate
+* rises 0.9 of vdda above the input (1.45 V at ss_cold with 1.2 V in). The earlier 83 fF gave only
+* 0.65 of vdda there, which let a mismatch sample's input switch stay nearly off.
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * off phase: charge the capacitor to vdda, hold the gate low
 xmbot bottom clockb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

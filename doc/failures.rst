@@ -35,6 +35,32 @@ Bootstrapped switches never turned on after extraction
    its outputs, summing nodes and CMFB, which did not help, and with the wiring capacitance removed
    group by group, where only removing nearly all of it let the switches win.
 
+Input switch of integrator 1 partly off at ss_cold
+   In the model's block run at ss_cold, mismatch sample 16, the drawn input switch xsinn0 did not turn on
+   fully in phase 1. With 0.992 V at its input its gate reached 2.047 V, 1.055 V above the input, against
+   1.112 V on its neighbour xsinn1, and its bottom plate settled with a time constant near 20 ns, so 67 mV
+   of the previous DAC reference was left 24 ns into the phase (scratch, that sample's loop deck with the
+   unit's nets saved). With about 1 V of source-body bias the main switch's threshold is near 0.95 V at
+   ss_cold, which left about 0.1 V of overdrive at the top of the input range, and mismatch took it away.
+   The boost was the cause. The schematic counted 83 fF against about 10 fF, but the extraction had 14 fF
+   of wiring on boot and 8 fF on top, and the gate rose only 0.65 of vdda above the input.
+
+   Fix: the boot capacitor is 12 um square (0.3 pF), and in the drawn cell the devices on boot stand
+   together, with boot and top on the two lowest tracks, which cuts the wiring on boot to 6 fF. On the
+   extraction in the same sample the gates now sit 1.45 to 1.47 V above a 1.2 V input and 1.47 V above
+   1.0 V, against 1.01 to 1.07 V and 1.07 to 1.10 V before (scratch, the same deck with vinn held at 1.0
+   and then 1.2 V). Rerun with the devices put back in the old extraction's order, so that each keeps its
+   draw, xsinn0's gate sits 1.46 V above 0.993 V and botn0 is within 0.1 mV of vinn 24 ns into the phase.
+   The switch bench still gives 1.19 ns at ss_cold and 0.81 ns at ss_hot, set by other switch kinds
+   (signoff sim, switch). With the extracted cell cut out of integrator 1 in place of the schematic, the
+   same bench gives 1.84 ns at 1.2 V and ss_cold, against 4.8 ns before. Integrator 1's layout passes
+   DRC and LVS (signoff run, drc and lvs), and its settling bench gives 20.8 ns at ss_hot (signoff sim,
+   settling, ss_hot). The model bench over the mismatch samples was not rerun with this change.
+
+   A 1 um xmgate brought the extracted switch to 1.34 ns but was dropped. At turn-off in the same
+   sample it held top on boot while xmoff pulled boot down, ctl stayed under vss, and top sat at 1.07 V
+   through phase 2, so in the next phase the gate rose only 1.12 V above the input.
+
 OTAs
 ----
 

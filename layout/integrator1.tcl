@@ -261,32 +261,36 @@ proc route {base {ports {}} {quiet {}} {first {}}} {
 
 # Bootstrapped switch
 # Its own cell with the ports in, out, clock, vdda and vss leaving upwards on met2.
+# Every fF on boot and top takes from the gate's boost, so the devices on boot stand
+# together and boot and top get the two lowest tracks. Their risers then cross no
+# other track, and boot's only neighbour is top, which it follows in the on phase.
 proc switch_boot {cell wmain} {
     routing_reset
     load $cell
     snap internal
     set top 4.0
     set wmin [expr {max(0.42, 0.5 * $wmain)}]
-    set x [group nfet_01v8 vss 0 $top [list \
+    set x [group pfet_01v8 vdda 0 $top [list \
+        [list xmcp 1 0.15 vdda clock clockb]]]
+    set x [group nfet_01v8 vss [expr {$x + 2.0}] $top [list \
         [list xmcn 0.5 0.15 vss clock clockb] \
         [list xmbot 0.5 0.15 vss clockb bottom] \
         [list xmoff 0.5 0.15 vss clockb mid] \
-        [list xmoffc 0.5 0.15 mid vdda boot] \
         [list xmctl 0.5 0.15 bottom clock ctl] \
-        [list xmin $wmin 0.15 in boot bottom] \
+        [list xmoffc 0.5 0.15 mid vdda boot] \
+        [list xmin $wmin 0.15 bottom boot in] \
         [list xmain $wmain 0.15 in boot out]]]
-    set x [group pfet_01v8 vdda [expr {$x + 2.0}] $top [list \
-        [list xmcp 1 0.15 vdda clock clockb]]]
     set x [group pfet_01v8 top [expr {$x + 2.0}] $top [list \
         [list xmtop 0.5 0.15 vdda boot top] \
-        [list xmgate 0.5 0.15 top ctl boot] \
-        [list xmctlh 0.5 0.5 top boot ctl]]]
-    lassign [mim xcb 6.3 6.3 [expr {$x + 1.5}] $top top bottom] x1 y1 x2
+        [list xmctlh 0.5 0.5 top boot ctl] \
+        [list xmgate 0.5 0.15 boot ctl top]]]
+    # 12 um square for 0.3 pF against the wiring, as in the cell's schematic
+    lassign [mim xcb 12 12 [expr {$x + 1.5}] $top top bottom] x1 y1 x2
     foreach net {in out clock vdda vss} {
         pin $net [expr {$x2 + 1.0}] $top below
         set x2 [expr {$x2 + 0.8}]
     }
-    lassign [route [expr {$top + 2.2}] {in out clock vdda vss}] height exits
+    lassign [route [expr {$top + 2.2}] {in out clock vdda vss} {} {boot top}] height exits
     select top cell
     lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
     select clear
