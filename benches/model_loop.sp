@@ -33,13 +33,9 @@ xloop vinp vinn
 + x1p x1n x2p x2n vp vn nbias ncas pbias pcas vdda 0 loop_filter
 xquant vp vn vrefp vrefn ph2 ph2b latch q1 q2 q3 q4 nbias pbias vdda vddd 0 quantizer
 
-* The phases are held at their levels of t = 0 in the operating point only. Left free, the
-* operating point at ss_cold settled with the clock generator's gates at mid-rail and the bias off,
-* and a logic supply ramped from zero left the common modes 0.85 V off at ff_cold.
-.ic v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0 v(ph1d)=0 v(ph1db)={vdd} v(ph2d)={vdd} v(ph2db)=0
-+ v(ph2dac)={vdd} v(latch)={vdd}
-
-.options klu bypass=1
+* No device bypass here: with it the operating point at ss_cold and ff_cold settled with the kit
+* cells' gates at mid-rail and the bias off.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -393,6 +393,11 @@ def fit_loop(x1, x2, y, u1, u0, selects, residue, strict=True):
     if np.std(residue) > RESIDUE_FLOOR:
         adder_columns.append(residue)
     adder, adder_rms, adder_errors = least_squares(adder_columns, y, 4, strict)
+    # The model carries the residue as the share of the last output that the reset leaves.
+    carry = 0.0
+    if adder.size > 4:
+        leak, _, _ = least_squares([y[:-1], np.ones(y.size - 1)], residue[1:], None, strict)
+        carry = float(adder[4] * leak[0])
     # each gain's standard error in % of the gain
     relative = lambda values, errors, index: float(100 * errors[index] / abs(values[index]))
     gain_errors = {
@@ -408,7 +413,7 @@ def fit_loop(x1, x2, y, u1, u0, selects, residue, strict=True):
                  "resonator_gain": first[6], "offset_v": first[7]},
         "int2": {"pole": second[0], "gain": second[1], "offset_v": second[2]},
         "adder": {"x1_gain": adder[0], "x2_gain": adder[1], "input_gain": adder[2],
-                  "offset_v": adder[3]},
+                  "offset_v": adder[3], "reset_carry": carry},
         "fit": {"int1_rms_residual_v": first_rms, "int2_rms_residual_v": second_rms,
                 "adder_rms_residual_v": adder_rms, "cycles": int(x1.size)},
         "int1_feedthrough": first[8],

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+import scipy.signal
 
 from modulator.measure import code_volts
 
@@ -38,7 +39,7 @@ class BlocksError(ValueError):
 SCHEMA = {
     "int1": {"pole": 1, "input_gain": 1, "dac_gains": UNITS, "resonator_gain": 1, "offset_v": 1},
     "int2": {"pole": 1, "gain": 1, "offset_v": 1},
-    "adder": {"x1_gain": 1, "x2_gain": 1, "input_gain": 1, "offset_v": 1},
+    "adder": {"x1_gain": 1, "x2_gain": 1, "input_gain": 1, "offset_v": 1, "reset_carry": 1},
     "quantizer": {"thresholds_v": UNITS},
     "noise": {"int1_sampling_f": 1, "int2_sampling_f": 1, "resonator_f": 1,
               "ota1_output_v2": 1, "ota2_output_v2": 1},
@@ -54,7 +55,8 @@ def nominal_blocks():
         "int1": {"pole": 1.0, "input_gain": 1.0, "dac_gains": [0.2] * UNITS,
                  "resonator_gain": 0.013, "offset_v": 0.0},
         "int2": {"pole": 1.0, "gain": 1.0, "offset_v": 0.0},
-        "adder": {"x1_gain": 0.503, "x2_gain": 0.208, "input_gain": 0.5, "offset_v": 0.0},
+        "adder": {"x1_gain": 0.503, "x2_gain": 0.208, "input_gain": 0.5, "offset_v": 0.0,
+                  "reset_carry": 0.0},
         "quantizer": {"thresholds_v": [-0.3, -0.1, 0.1, 0.3]},
         # The plan gives no OTA noise, so the nominal blocks carry none and the loss table
         # shows kT/C alone until the .noise estimates are read from a corner.
@@ -250,7 +252,7 @@ def simulate(blocks, u0, u1, x1_noise=None, x2_noise=None, dwa=True, states=Fals
                              _drives(blocks, u0, u1, x1_noise, x2_noise))
     pole1, resonator, pole2, gain2 = (int1["pole"], int1["resonator_gain"], int2["pole"],
                                       int2["gain"])
-    gain_x1, gain_x2 = adder["x1_gain"], adder["x2_gain"]
+    gain_x1, gain_x2, carry = adder["x1_gain"], adder["x2_gain"], adder["reset_carry"]
     t1, t2, t3, t4 = blocks["quantizer"]["thresholds_v"]
     feedback = feedback_table(int1["dac_gains"])
     advance = 1 if dwa else 0
@@ -259,8 +261,10 @@ def simulate(blocks, u0, u1, x1_noise=None, x2_noise=None, dwa=True, states=Fals
     codes = [0] * count
     ys = [0.0] * count
     trace = []
+    y = 0.0
     for n in range(count):
-        y = gain_x1 * x1 + gain_x2 * x2 + direct[n]
+        # what the adder's reset left of the last output
+        y = gain_x1 * x1 + gain_x2 * x2 + direct[n] + carry * y
         code = (y > t1) + (y > t2) + (y > t3) + (y > t4)
         if states:
             trace.append((x1, x2, selects(pointer, code)))
@@ -298,8 +302,9 @@ def linear_loop(blocks, u0, u1, error, x1_noise=None, x2_noise=None):
     x1 = x2 = 0.0
     outputs = np.zeros(count)
     ys = np.zeros(count)
+    y = 0.0
     for n in range(count):
-        y = adder["x1_gain"] * x1 + adder["x2_gain"] * x2 + direct[n]
+        y = adder["x1_gain"] * x1 + adder["x2_gain"] * x2 + direct[n] + adder["reset_carry"] * y
         v = gain * (y + error[n])
         x1, x2 = (int1["pole"] * x1 - int1["resonator_gain"] * x2 + first[n] - dac * v,
                   int2["pole"] * x2 + int2["gain"] * x1 + second[n])
@@ -342,11 +347,11 @@ WINDOW_SPREAD = {"hann": 1, "rectangular": 0}
 
 
 def window_samples(window, points):
-    if window == "hann":
-        return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
-    if window == "rectangular":
-        return np.ones(points)
-    raise ValueError(f"no window {window}")
+    """The periodic window, as the spectrum of a coherent record needs."""
+    names = {"hann": "hann", "rectangular": "boxcar"}
+    if window not in names:
+        raise ValueError(f"no window {window}")
+    return scipy.signal.get_window(names[window], points, fftbins=True)
 
 
 def band_powers(record, signal_bin=SIGNAL_BIN, band_bins=BAND_BINS, window="hann"):

@@ -67,6 +67,8 @@ def main():
         print(f"{name} = {results[name]:.6g}")
     for name, value in fit.items():
         print(f"{name} = {value:.6g}")
+    for name, value in checks["gain_errors_pct"].items():
+        print(f"fit_{name}_error_pct = {value:.6g}")
     # what the adder's phase-2 reset leaves for the next decision, from the same block run
     print(f"adder_reset_residue_mv = {1e3 * checks['adder_reset_residue']:.6g}")
 

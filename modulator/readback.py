@@ -37,9 +37,9 @@ def column(table, node):
 
 
 def falling_edges(time, signal, threshold, cycles, offset):
-    """The first fall through threshold after offset into each cycle, one per cycle."""
+    """The first fall through threshold after offset into each of the given cycles."""
     edges = []
-    for cycle in range(cycles):
+    for cycle in cycles:
         start = cycle * PERIOD + offset
         window = (time >= start) & (time < start + PERIOD)
         values, instants = signal[window], time[window]
@@ -67,15 +67,16 @@ def sampled(table, vdd, start):
     y = difference("xdut.vp", "xdut.vn", held)
     residue = difference("xdut.vp", "xdut.vn", reset)
     # Integrator 1 takes the input when ph1d falls, the adder when ph2d falls half a cycle before.
-    ph1d = falling_edges(time, column(table, "xdut.ph1d"), vdd / 2, cycles, 0.0)
-    ph2d = falling_edges(time, column(table, "xdut.ph2d"), vdd / 2, cycles - 1, PERIOD / 2)
+    kept = slice(start, cycles)
+    ph1d = falling_edges(time, column(table, "xdut.ph1d"), vdd / 2, range(start, cycles), 0.0)
+    ph2d = falling_edges(time, column(table, "xdut.ph2d"), vdd / 2, range(start - 1, cycles - 1),
+                         PERIOD / 2)
     u1 = difference("vinp", "vinn", ph1d)
-    u0 = np.concatenate([[0.0], difference("vinp", "vinn", ph2d)])
+    u0 = difference("vinp", "vinn", ph2d)
     instants = SELECT_OFFSET + PERIOD * np.arange(cycles)
     selects = np.column_stack([np.interp(instants, time, column(table, node)) > vdd / 2
                                for node in SELECT_NODES])
-    kept = slice(start, cycles)
-    return {"x1": x1[kept], "x2": x2[kept], "y": y[kept], "u1": u1[kept], "u0": u0[kept],
+    return {"x1": x1[kept], "x2": x2[kept], "y": y[kept], "u1": u1, "u0": u0,
             "selects": np.where(selects[kept], 1.0, -1.0),
             # the reset before y[n] ends in cycle n - 1
             "residue": residue[start - 1:cycles - 1]}

@@ -265,3 +265,17 @@ def test_clean_log_passes(tmp_path):
     log = tmp_path / "model_loop.log"
     log.write_text("Circuit: * loop filter\nWarning: redefinition of .subckt cmfb, ignored\n")
     blocks.check_log(log)
+
+
+def test_reset_residue_carried_as_a_share_of_the_last_output():
+    drive = blocks.stimulus()
+    x1, x2, y, _ = linear_loop(drive)
+    # the reset leaves 2% of each output, which then enters the next one through the memory term
+    memory, leak = 0.9, 0.02
+    residue, carried = np.zeros(y.size), y.copy()
+    for n in range(1, y.size):
+        residue[n] = leak * carried[n - 1]
+        carried[n] = y[n] + memory * residue[n]
+    found = fit(drive, x1, x2, carried, residue)
+    assert found["adder_memory"] == pytest.approx(memory, rel=1e-6)
+    assert found["adder"]["reset_carry"] == pytest.approx(memory * leak, rel=1e-6)
