@@ -23,7 +23,8 @@ xspn gn ph2b tp tp  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 * Charge on the pair side is then the same on both halves in phase 2 and at the trip point,
 * so the pair capacitance scales signal and threshold alike instead of shifting the trip.
 * The join must close only after the equalizer and the reset have opened, so it runs from
-* a slow local copy of ph2. Unit-size switches settle the 20 fF pair side in well under 1 ns.
+* a slow local copy of ph2. Unit-size switches settle the 80 fF pair side to 4 mV within
+* 2.5 ns of the join at ss_cold, long before the latch edge.
 xenn ga ph2 gb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjnp gp join  ga vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjpp gp joinb ga ga  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,23 +43,31 @@ xd3n join joinb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * Preamplifier
 * Low-threshold pair because the gates sit at 0.8 V and the tail needs headroom at ss_cold.
-* The 1.8 um2 gates hold the pair offset near 6 mV sigma.
-xm1 prem ga tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 prep gb tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The 9.6 um2 gates hold the pair's own offset near 2.5 mV sigma. Larger gates gain little,
+* because their gate and Miller capacitance against the coupling capacitor leave only 0.83 of
+* the input on the gates. Their overlap capacitance also returns the latch kickback to the
+* shared input, which moves the outer trip points by up to 5 mV (ff_cold) on the quantizer
+* bench, so the pair should not grow wider.
+xm1 prem ga tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 prep gb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Two reference units, about 20 uA
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* About 30 kohm, a 0.3 V drop at 10 uA and a gain near 5.5, which keeps the latch inputs above 1.1 V
-xrl1 vdda prem vss sky130_fd_pr__res_high_po_0p35 l=30
-xrl2 vdda prep vss sky130_fd_pr__res_high_po_0p35 l=30
+* About 30 kohm, a 0.3 V drop at 10 uA and a gain near 7 at ss_cold, which keeps the latch inputs
+* above 1.1 V. The 0.69 um width gives four times the area of a 0.35 um body at the same value,
+* so the load mismatch adds only about 0.4 mV at the input.
+xrl1 vdda prem vss sky130_fd_pr__res_high_po_0p69 l=60
+xrl2 vdda prep vss sky130_fd_pr__res_high_po_0p69 l=60
 cw_tail tail vss 2f
 cw_prem prem vss 2f
 cw_prep prep vss 2f
 
 * StrongARM latch, evaluates while latch is high
-* Wide input pair for a small latch offset behind the preamplifier gain, minimum length for speed
+* Wide input pair for a small latch offset behind the preamplifier gain, minimum length for speed.
+* At 4 um the latch added about 2 mV sigma at the input, and 8 um also shortens the decision
+* at ss_cold from 0.94 to 0.69 ns.
 xmc sat latch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xia da prep sat vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xib db prem sat vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xia da prep sat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xib db prem sat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xna oa ob da vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb ob oa db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa oa ob vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
