@@ -213,21 +213,31 @@ way, with short runs in a separate clone.
      - blocker
      - One loop-filter cell for the modulator and the block runs, and the loop's coefficients read back
        from the whole modulator's power run.
-     - Not built yet. The fault ``integrator2_output_grounded``, one case of it, stands in
-       ``signoff/pending``.
+     - ``cells/loop_filter.spice`` is instantiated by ``cells/modulator.spice`` and by the model's
+       loop run (``benches/model_loop.sp``), which also takes the real quantizer. The power bench fits
+       g, integrator 2's gain, a1 and a2 on the whole modulator's waveforms, and the ``readback_*`` rows
+       hold them against its own block run at tt (``tests/test_readback.py``). The fault
+       ``integrator2_output_grounded`` grounds x2 at the loop filter's ports and must fail
+       ``readback_integrator2_gain``, and ``resonator_crossed`` crosses x2 inside the cell and must fail
+       ``sndr_slow_hot``.
    * - R21
      - The resonator and the DAC unit weights rest on a 16-cycle fit, and the 40 samples' g scatters from
        0.0042 to 0.0151.
      - major
      - A stimulus designed for the coefficients, and a standard error printed for every one.
-     - Not built yet.
+     - The stimulus is searched for the least standard error of integrator 1's coefficients
+       (``blocks.stimulus``), every fit prints its standard errors, pole and residual, and the
+       ``block_fit_*`` rows bound them at every corner and in the 40 samples, where a sample out of
+       bounds counts as a miss. The misses of the clean-clone run of 1367366 were a real integrator 1
+       defect, an input switch left partly off (``doc/failures.rst``).
    * - R22
      - The adder's phase-2 reset leaves 5.7 mV rms at ss_cold, up to 30 mV in mismatch samples, and the
        model leaves it out.
      - major
      - Mend the reset at its cause.
      - The output short is two bootstrapped switches. The ``adder_reset_residue`` rows hold the residue
-       at 1 mV or less at every corner and in the 40 samples at ss_cold (``doc/failures.rst``).
+       at 1 mV or less at every corner and in the 40 samples at ss_cold (``doc/failures.rst``), and the
+       model carries what is left as ``adder.reset_carry`` (``tests/test_blocks.py``).
    * - R23
      - The drawn DAC units' bottom-plate wiring adds 12.2 to 15.7 fF, a 1.3% systematic spread.
      - minor
@@ -238,10 +248,65 @@ way, with short runs in a separate clone.
        the signal.
      - minor
      - A bottom-plate delay of at least 0.2 ns at every corner, printed by the clocks bench.
-     - Not built yet.
+     - ph1d and ph2d are taken from ph1 and ph2 through a capacitor-loaded inverter pair, and the
+       ``bottom_plate_advance`` row holds the lesser advance at 0.2 ns at every corner.
    * - R25
      - Pending reasons quote runs of an older circuit.
      - minor
      - Every pending figure from the latest run of the landed circuit.
      - Each reason in ``signoff/pending`` names the run that gave its figure: the clean-clone run for a
        row in CI, and the recorded make target for the 0.3 V points outside it.
+
+Review of the change for the loop as wired and the drawn core
+-------------------------------------------------------------
+
+The plan's change after R20 to R25 was read the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - With the resonator wired inside one loop-filter cell, a crossed x2 reaches the block runs too, so
+       the read-back agrees with it.
+     - major
+     - That fault targets ``sndr_slow_hot``, and the read-back takes slips on the cell's ports.
+     - ``resonator_crossed`` fails ``sndr_slow_hot``, and ``integrator2_output_grounded`` fails
+       ``readback_integrator2_gain``.
+   * - R27
+     - A fit that exits on a bound turns a caught fault into an error and voids the yield row.
+     - major
+     - Every bound is a printed figure with its own row, and a sample out of bounds prints
+       mismatch_pass = 0.
+     - The model bench never exits on a fit figure; it reads the bounds from the mismatch rows
+       (``tests/test_modelbench.py``).
+   * - R28
+     - A 3% bound on g from today's stimulus would cost more model time than CI has.
+     - major
+     - 10% on g and 1% on every gain, from a designed stimulus, with the model runs held to 149
+       CPU-minutes.
+     - The ``block_fit_*`` rows use those bounds, and the fit still takes 16 cycles. The model runs'
+       CPU-minutes are in ``doc/cpu.rst``.
+   * - R29
+     - A settling bench with bench gates drops the DAC drivers' 0.4 ns.
+     - medium
+     - The clocks bench measures the drivers, and the drawn-block settling deck delays its gates by that.
+     - Not built yet. It belongs to the settling bench on drawn blocks.
+   * - R30
+     - Zero overloads in every sample passes or fails on the seed.
+     - medium
+     - The share of overload-free samples held at 0.95, each sample's margin printed, and about 4 mV of
+       comparator offset sigma at ss_cold.
+     - The model prints ``overload_margin_mv`` and ``overload_free``, the ``overload_free_share`` row holds
+       the share, and the comparator's offset sigma at ss_cold is 3.3 mV alone and 4.1 mV with the
+       ladder over 40 seeds (scratch deck of the comparator and ladder cells).
+   * - R31
+     - Read-back bands from each run's own standard error widen exactly when a column dies.
+     - medium
+     - Fixed bands of 3% on integrator 2's gain, a1 and a2, and 50% on g.
+     - The ``readback_*`` rows use those fixed bands.

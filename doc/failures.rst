@@ -468,6 +468,37 @@ Integrator offsets walked the open-loop states out of range
    read at each stage's sampling instant. The first 12 samples at ss_cold then all ran, at 55.7 to 57.3 dB
    (``signoff sim signoff/modulator.toml model --corner ss_cold --samples 12``).
 
+Yield misses were an input switch, not the fit
+   In the clean-clone run of commit 1367366, mismatch samples 9, 16, 25 and 35 at ss_cold missed the
+   yield with the four largest integrator 1 fit residuals, 3.1 to 19.3 mV. Refitting their saved loop
+   runs with each unit's select of the cycle before as an extra column cut sample 16's residual from
+   3.0 to 0.54 mV and sample 9's from 6.9 to 3.6 mV (scratch, the runs' own waveforms), so a unit's charge
+   remembered its last DAC reference. Sample 16's loop deck rerun with the unit nets saved showed the cause:
+   the drawn input switch of unit 0 on the N side left 67 mV of the last reference on its bottom plate at
+   the end of phase 1. That is the failure "Input switch of integrator 1 partly off at ss_cold" above, a
+   real defect of integrator 1 rather than a fault of the fit. The same samples rerun on the rebuilt block
+   run before the switch was mended printed residuals of 3.3 and 6.9 mV and resonator errors of 66% and
+   464%, out of the bounds of their rows, so they now count as misses for that reason (scratch, the model
+   bench with each sample's seed).
+
+Block run's operating point at mid-rail
+   With the real quantizer in the loop run, the model at ss_cold gave 38.7 dB with a block swing of
+   0.79 V (signoff sim, model, ss_cold). The operating point had settled with the clock generator's and
+   the DAC drivers' gates near 0.76 V, the bias off and 138 mA from vdda, and the common modes took eight
+   cycles to recover. The run of the lumped-load deck at tt in the clean-clone run of 1367366 had the same
+   kind of operating point (163 mA from vdda), which is what put that run's block swing at 0.394 V. Holding
+   the phases with .ic helped at ss_cold but failed at ff_cold once the clock generator changed, and a logic
+   supply ramped from zero left the common modes 0.85 V off at ff_cold. Cause: the loop deck's device
+   bypass, under which Newton's method stopped on that solution. Without it the operating point is sound at
+   tt, ss_cold and ff_cold with 1.7 to 1.9 mA from vdda (scratch, the loop deck to 2 ns with and without
+   bypass).
+
+Resonator error over its bound at ff_cold
+   With the fit stimulus designed for the coefficients, g's standard error at ff_cold was 12.3% against 10%
+   (signoff sim, model, ff_cold), with 0.92 mV of residual against 0.07 mV at ss_cold. The fitted cycles
+   began while the common modes were still settling from the mid-rail operating point above, 0.85 V off at
+   the first cycle. The fix is the one above.
+
 Model fault stopped on the linear-range guard
    In the clean-clone runs of commits bc3b708 and 585a350 the planted fault that halves integrator 1's
    integration capacitors did not fail stable_overloads: its model run at tt stopped on the block run's

@@ -27,8 +27,8 @@ THRESHOLDS = (-0.3, -0.1, 0.1, 0.3)
 
 # loop-filter run
 # cycles before the fit, in which the common modes settle from the operating point
-WARMUP_CYCLES = 4
-FIT_CYCLES = 16
+WARMUP_CYCLES = 2
+FIT_CYCLES = 14
 # end of phase 1: x1 and x2 are held and the adder has settled for the comparators
 HOLD_OFFSET = 24.5e-9
 # The input steps once a cycle in the middle of phase 1, where the adder's input branch rests on vcm,

@@ -39,6 +39,7 @@ from the published design are listed under "Changes from the published design" b
 | integrator1 | cells/integrator1.spice, layout/integrator1.tcl | OTA1, four 0.25 pF units per side that sample the input and take the DAC reference, four more units per side as integration capacitors, resonator; drawn |
 | integrator2 | cells/integrator2.spice | OTA2, 0.3 pF sampling and integration capacitors |
 | adder | cells/adder.spice | feed-forward adder on ota_adder, reset in phase 2 |
+| loop_filter | cells/loop_filter.spice | integrator 1, integrator 2 and the adder wired once (included by the decks and the model's block runs) |
 | ladder | cells/ladder.spice | res_high_po ladder, 5:2:2:2:5 between vrefp and vrefn |
 | comparator | cells/comparator.spice | coupling capacitors, preamplifier reset to the crossed ladder taps, StrongARM and SR latch |
 | quantizer | cells/quantizer.spice | ladder and four comparators (included by the decks) |
