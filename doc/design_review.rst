@@ -276,8 +276,9 @@ The plan's change after R20 to R25 was read the same way before it was built.
        the read-back agrees with it.
      - major
      - That fault targets ``sndr_slow_hot``, and the read-back takes slips on the cell's ports.
-     - ``resonator_crossed`` fails ``sndr_slow_hot``, and ``integrator2_output_grounded`` fails
-       ``readback_integrator2_gain``.
+     - ``resonator_crossed`` gave 48.7 dB on ``sndr_slow_hot`` at ss_hot (signoff sim, model, on a copy
+       with the patch). ``integrator2_output_grounded`` is aimed at ``readback_integrator2_gain``, and
+       only the read-back's unit test of a dead integrator 2 (-100%) has been run.
    * - R27
      - A fit that exits on a bound turns a caught fault into an error and voids the yield row.
      - major
@@ -290,8 +291,8 @@ The plan's change after R20 to R25 was read the same way before it was built.
      - major
      - 10% on g and 1% on every gain, from a designed stimulus, with the model runs held to 149
        CPU-minutes.
-     - The ``block_fit_*`` rows use those bounds, and the fit still takes 16 cycles. The model runs'
-       CPU-minutes are in ``doc/cpu.rst``.
+     - The ``block_fit_*`` rows use those bounds, and the fit takes 14 cycles after a 2-cycle start. The
+       model runs' CPU-minutes with this fit have not been measured in a clean-clone run yet.
    * - R29
      - A settling bench with bench gates drops the DAC drivers' 0.4 ns.
      - medium

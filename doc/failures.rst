@@ -496,8 +496,10 @@ Block run's operating point at mid-rail
 Resonator error over its bound at ff_cold
    With the fit stimulus designed for the coefficients, g's standard error at ff_cold was 12.3% against 10%
    (signoff sim, model, ff_cold), with 0.92 mV of residual against 0.07 mV at ss_cold. The fitted cycles
-   began while the common modes were still settling from the mid-rail operating point above, 0.85 V off at
-   the first cycle. The fix is the one above.
+   began while the common modes were still settling from a false operating point, 0.85 V off in the first
+   cycle with the logic supply ramped and 0.74 V off with the phases held by .ic, both under device
+   bypass. Fix: no bypass in the loop deck, as above. ff_cold then gave 0.30% with 0.023 mV of residual
+   (signoff sim, model, ff_cold, 16-cycle fit) and 0.43% with 0.020 mV over the 14-cycle fit.
 
 Model fault stopped on the linear-range guard
    In the clean-clone runs of commits bc3b708 and 585a350 the planted fault that halves integrator 1's
