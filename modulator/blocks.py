@@ -51,6 +51,9 @@ CORRECTION_X2 = 0.1
 # 0.7 V swing, and the input within 0.6 V.
 STIMULUS_STATE_LIMIT = 0.4
 STIMULUS_CANDIDATES = 64
+# the local search starts from the best 16 candidates, 1000 steps each, before its last 3000
+STIMULUS_STARTS = 16
+STIMULUS_START_STEPS = 1000
 STIMULUS_SEARCH_STEPS = 3000
 STIMULUS_SEARCH_SEED = 7
 
@@ -135,26 +138,12 @@ def steered_selects(u1, rng):
     return selects
 
 
-def stimulus(warmup=WARMUP_CYCLES, cycles=FIT_CYCLES):
-    """Input and selects for the charge-transfer run, designed for the coefficients' errors.
+def improved(u1, selects, cost, rng, steps, warmup, cycles):
+    """A local search that moves one input level or turns one unit over at a time.
 
-    Random inputs with steered codes give the starting points. A search from the best of them
-    then moves one input level or turns one unit over at a time and keeps every change that
-    lowers the design cost. Every seed is fixed, so every corner and sample gets the same stimulus.
+    Every change that lowers the design cost is kept.
     """
-    best = None
-    for candidate in range(STIMULUS_CANDIDATES):
-        rng = np.random.default_rng(1000 + candidate)
-        u1 = np.concatenate([np.zeros(warmup), rng.uniform(-0.3, 0.3, cycles)])
-        selects = steered_selects(u1, rng)
-        cost = design_cost(u1, selects, warmup)
-        if best is None or cost < best[0]:
-            best = (cost, u1, selects)
-    cost, u1, selects = best
-    if not np.isfinite(cost):
-        raise MeasurementError("no stimulus candidate keeps the ideal loop inside its swing")
-    rng = np.random.default_rng(STIMULUS_SEARCH_SEED)
-    for _ in range(STIMULUS_SEARCH_STEPS):
+    for _ in range(steps):
         trial_u1, trial_selects = u1.copy(), selects.copy()
         cycle = rng.integers(warmup - 1, warmup + cycles)
         if rng.random() < 0.5:
@@ -164,6 +153,30 @@ def stimulus(warmup=WARMUP_CYCLES, cycles=FIT_CYCLES):
         trial = design_cost(trial_u1, trial_selects, warmup)
         if trial < cost:
             cost, u1, selects = trial, trial_u1, trial_selects
+    return cost, u1, selects
+
+
+def stimulus(warmup=WARMUP_CYCLES, cycles=FIT_CYCLES):
+    """Input and selects for the charge-transfer run, designed for the coefficients' errors.
+
+    Random inputs with steered codes give the starting points. A short local search from each
+    of the best of them finds the deepest valley, and a longer one then descends it. Every seed
+    is fixed, so every corner and sample gets the same stimulus.
+    """
+    starts = []
+    for candidate in range(STIMULUS_CANDIDATES):
+        rng = np.random.default_rng(1000 + candidate)
+        u1 = np.concatenate([np.zeros(warmup), rng.uniform(-0.3, 0.3, cycles)])
+        selects = steered_selects(u1, rng)
+        starts.append((design_cost(u1, selects, warmup), candidate, u1, selects))
+    starts = sorted(start for start in starts if np.isfinite(start[0]))
+    if not starts:
+        raise MeasurementError("no stimulus candidate keeps the ideal loop inside its swing")
+    rng = np.random.default_rng(STIMULUS_SEARCH_SEED)
+    searched = [improved(u1, selects, cost, rng, STIMULUS_START_STEPS, warmup, cycles)
+                for cost, _, u1, selects in starts[:STIMULUS_STARTS]]
+    cost, u1, selects = min(searched, key=lambda result: result[0])
+    cost, u1, selects = improved(u1, selects, cost, rng, STIMULUS_SEARCH_STEPS, warmup, cycles)
     # the adder samples in phase 2 the level that integrator 1 sampled half a cycle before
     u0 = np.concatenate([[0.0], u1[:-1]])
     return {"u1": u1, "u0": u0, "selects": selects}

@@ -121,11 +121,11 @@ def test_stimulus_excites_every_unit_within_the_swing():
     assert np.linalg.matrix_rank(np.column_stack([kept, np.ones(len(kept))])) == 5
 
 
-def test_stimulus_bounds_every_error_at_half_a_millivolt_of_residual():
+def test_stimulus_bounds_every_error_at_a_millivolt_of_residual():
     drive = blocks.stimulus()
     cost = blocks.design_cost(drive["u1"], drive["selects"], blocks.WARMUP_CYCLES)
-    # the block runs leave 0.01 to 0.04 mV, so 0.5 mV is a wide margin
-    assert cost * 0.5e-3 < 1
+    # at 1 mV of residual, the bound of the residual's row, every standard error is inside its bound
+    assert cost * 1e-3 < 1
 
 
 def test_design_cost_refuses_a_stimulus_beyond_the_swing():
