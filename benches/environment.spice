@@ -1,5 +1,6 @@
 * Bench environment of the whole modulator: supplies, clock, references, bias and input
-* Parameters: vid (differential DC input), amplitude and frequency (sine on top of it).
+* Parameters: vid (differential DC input), amplitude, frequency and phase in degrees (sine on top
+* of it, its phase taken at t = 0).
 
 * supplies ramp up over two clock cycles
 vvdda vdda_source 0 pwl(0 0 100n {vdd})
@@ -30,9 +31,9 @@ iibias vdda ibias pwl(0 0 100n 10u)
 ribias vdda ibias 1meg
 
 * input around vcm, 50 ohm each side
-vinp vinp_source 0 dc {0.8 + vid/2} sin({0.8 + vid/2} {amplitude/2} {frequency} 0)
+vinp vinp_source 0 dc {0.8 + vid/2} sin({0.8 + vid/2} {amplitude/2} {frequency} 0 0 {phase})
 rinp vinp_source vinp 50
-vinn vinn_source 0 dc {0.8 - vid/2} sin({0.8 - vid/2} {-amplitude/2} {frequency} 0)
+vinn vinn_source 0 dc {0.8 - vid/2} sin({0.8 - vid/2} {-amplitude/2} {frequency} 0 0 {phase})
 rinn vinn_source vinn 50
 
 xdut vinp vinn clk rst_n ibias vrefp vrefn vcm vcmi q1 q2 q3 q4 vdda vddd 0 modulator

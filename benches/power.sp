@@ -2,7 +2,7 @@
 .include netlist.spice
 
 * -1 dBFS of 0.8 V, one period over the 64 cycles after the 16-cycle start
-.param vid=0 amplitude=0.713 frequency=312.5k
+.param vid=0 amplitude=0.713 frequency=312.5k phase=0
 
 .csparam supply_volts={vdd}
 

@@ -39,3 +39,24 @@ model-records: layout
 	done
 	PYTHONPATH=. $(PYTHON) doc/model_records.py $(RECORD_BUILD)/model > $(RECORD_BUILD)/model/records.rst
 	cp $(RECORD_BUILD)/model/records.rst doc/model_records.rst
+
+# The whole modulator on transistors with a sine, four phases at two corners, beside the model on
+# the block figures of the same corners. Every corner's model run comes first, and its header and
+# netlist then serve its transistor runs, which run side by side, one thread each.
+SNDR_RECORD_CORNERS := tt ss_hot
+
+.PHONY: transistor-sndr
+
+transistor-sndr: rtl layout
+	rm -rf $(RECORD_BUILD)/sndr
+	@mkdir -p $(RECORD_BUILD)/sndr
+	{ git rev-parse --short HEAD; git diff --quiet HEAD -- cells benches layout modulator signoff \
+		|| echo "(with local changes)"; } | paste -sd' ' > $(RECORD_BUILD)/sndr/commit
+	printf '%s\n' $(SNDR_RECORD_CORNERS) | xargs -P 2 -I{} sh -c 'mkdir -p $(RECORD_BUILD)/sndr/$$1; \
+		signoff sim signoff/modulator.toml model --corner $$1 --samples 0 \
+		--out $(RECORD_BUILD)/sndr/$$1/model > $(RECORD_BUILD)/sndr/$$1/model.log 2>&1; \
+		grep -q "^model $$1: .*sndr_db=" $(RECORD_BUILD)/sndr/$$1/model.log \
+		|| { tail -5 $(RECORD_BUILD)/sndr/$$1/model.log; exit 1; }' sh {}
+	PYTHONPATH=. $(PYTHON) -m modulator.sndrrecord $(RECORD_BUILD)/sndr $(SNDR_RECORD_CORNERS)
+	PYTHONPATH=. $(PYTHON) doc/transistor_sndr_table.py $(RECORD_BUILD)/sndr > $(RECORD_BUILD)/sndr/table.rst
+	cp $(RECORD_BUILD)/sndr/table.rst doc/transistor_sndr_table.rst

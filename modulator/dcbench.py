@@ -56,7 +56,7 @@ def deck_text(root, header, netlist, vid, seconds):
 .include {root}/cells/dwa_bridges.spice
 .include {root}/cells/modulator.spice
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["{root}/build/dwa_cosim.vvp"] delay=1n
-.param vid={vid} amplitude=0 frequency=1e5
+.param vid={vid} amplitude=0 frequency=1e5 phase=0
 .include {root}/benches/environment.spice
 .control
 set num_threads=1

@@ -1,0 +1,219 @@
+"""Transistor SNDR record: the whole modulator on transistors beside the model, corner by corner.
+
+Usage: python3 -m modulator.sndrrecord FOLDER CORNER...  (make transistor-sndr, outside CI)
+
+For each corner, FOLDER/CORNER/model holds a signoff run of the model bench at that corner: its
+kit header, the cells' netlist, its .spiceinit and the block figures (blocks.json) measured at
+that corner. Every corner and phase of benches/transistor_sndr.sp then runs on that same header
+and netlist, all side by side and one thread each, and the model runs the same record on the
+block figures. FOLDER/record.json holds the figures and each run's CPU time.
+"""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from modulator import blocks, measure, model
+from modulator.dcbench import CODE_NODES, PERIOD, table_codes
+from modulator.measure import MeasurementError
+from modulator.powerbench import netlist_include
+from modulator.simlog import check_cosim
+from modulator.waves import read_table
+
+DECK = blocks.BENCHES / "transistor_sndr.sp"
+LEVEL_DBFS = -2.0
+POINTS = 512
+# 5 periods in 512 cycles, 195.3 kHz: the coherent tone nearest 200 kHz, its 2nd and 3rd
+# harmonics (bins 10 and 15) inside the 625 kHz band (bins 1 to 16)
+SIGNAL_BIN = 5
+BAND_BINS = POINTS // (2 * model.OSR)
+FREQUENCY_HZ = SIGNAL_BIN * model.CLOCK_HZ / POINTS
+# the record starts after the specification's 16-cycle start
+START = 16
+PHASES_DEG = (0.0, 45.0, 90.0, 135.0)
+# the model's spread at this record length, over phases spread evenly round the circle
+SPREAD_PHASES = 64
+HARMONICS = (2, 3)
+STATE_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.vp", "xdut.vn"]
+
+
+def amplitude_v(level_dbfs=LEVEL_DBFS):
+    return model.FULL_SCALE_V * 10 ** (level_dbfs / 20)
+
+
+def stimulus_text(phase_deg):
+    """The sine and the run's length: the start, the record and one cycle for its last code."""
+    stop = (START + POINTS + 1) * PERIOD
+    return (f".param vid=0 amplitude={amplitude_v():.6g} frequency={FREQUENCY_HZ:.6g} "
+            f"phase={phase_deg:.6g}\n.csparam stop_time={stop:.6g}\n")
+
+
+def model_phase(phase_deg):
+    """The model's phase for a transistor run's phase at t = 0.
+
+    Integrator 1 samples cycle k's input at the end of its phase 1, (k + 1/2) T, and the model's
+    u1[n] of record sample n is the sine at (n + 1/2) T, so the record's first sample, cycle
+    START, is START cycles into the transistor run's sine.
+    """
+    return math.radians(phase_deg) + 2 * math.pi * SIGNAL_BIN * START / POINTS
+
+
+def record_powers(codes):
+    """Signal and band noise of a record of codes -2 to 2, with the model's window and band."""
+    return model.band_powers(measure.code_volts(codes), SIGNAL_BIN, BAND_BINS)
+
+
+def sndr_db(powers):
+    return model.averaged_sndr_db(powers)
+
+
+def spectrum_dbfs(codes):
+    """Hann-windowed power of a record in dBFS: a full-scale tone reads 0 dBFS in its bin."""
+    weights = model.window_samples("hann", len(codes))
+    scale = model.FULL_SCALE_V * weights.sum() / 2
+    power = (np.abs(np.fft.rfft(measure.code_volts(codes) * weights)) / scale) ** 2
+    return 10 * np.log10(np.maximum(power, 1e-30))
+
+
+def harmonics_dbc(codes):
+    """Power of each in-band harmonic against the tone, its bin and the two beside it summed."""
+    power = np.abs(np.fft.rfft(measure.code_volts(codes) * model.window_samples("hann", len(codes))))
+    power = power ** 2
+    signal = power[SIGNAL_BIN - 1:SIGNAL_BIN + 2].sum()
+    return {order: 10 * math.log10(power[order * SIGNAL_BIN - 1:order * SIGNAL_BIN + 2].sum() / signal)
+            for order in HARMONICS}
+
+
+def model_codes(figures, phase, stream):
+    """The model's record for one phase, from rest with the tone on, as the transistors start."""
+    u0, u1 = model.tone(LEVEL_DBFS, phase, POINTS, SIGNAL_BIN, settle=START)
+    x1_noise, x2_noise = model.noise_sequences(figures, u1.size, stream, True, True)
+    codes, _ = model.simulate(figures, u0, u1, x1_noise, x2_noise)
+    return codes[START:] - model.UNITS // 2
+
+
+def model_figures(figures):
+    """The model at the transistor runs' phases, and its spread over many phases."""
+    matched = [record_powers(model_codes(figures, model_phase(phase), stream))
+               for stream, phase in enumerate(PHASES_DEG)]
+    spread = [sndr_db([record_powers(model_codes(figures, 2 * math.pi * index / SPREAD_PHASES,
+                                                 len(PHASES_DEG) + index))])
+              for index in range(SPREAD_PHASES)]
+    return {
+        "phases_sndr_db": [sndr_db([powers]) for powers in matched],
+        "sndr_db": sndr_db(matched),
+        "spread_db": {"least": min(spread), "median": float(np.median(spread)),
+                      "greatest": max(spread)},
+    }
+
+
+def transistor_figures(folder, vdd):
+    """Codes of one transistor run's record, and its SNDR and harmonics."""
+    check_cosim(folder / "record.log")
+    blocks.check_log(folder / "record.log")
+    table = read_table(folder / "record_waves.txt",
+                       ["time"] + [f"v({node})" for node in CODE_NODES + STATE_NODES])
+    codes = table_codes(table, vdd)
+    if codes.size < START + POINTS:
+        raise MeasurementError(f"{folder}: {codes.size} cycles, the record needs {START + POINTS}")
+    record = codes[START:START + POINTS]
+    instants = measure.sample_instants(table["time"], PERIOD, blocks.HOLD_OFFSET)[START:START + POINTS]
+    quantizer_input = (np.interp(instants, table["time"], table["v(xdut.vp)"])
+                       - np.interp(instants, table["time"], table["v(xdut.vn)"]))
+    return {
+        "codes": record.tolist(),
+        "sndr_db": sndr_db([record_powers(record)]),
+        "harmonics_dbc": harmonics_dbc(record),
+        "peak_quantizer_input_v": float(np.abs(quantizer_input).max()),
+    }
+
+
+def corner_inputs(folder, corner):
+    """Header, netlist, .spiceinit and block figures of the corner's model run."""
+    model_run = folder / corner / "model"
+    run = model_run / "spec" / "model" / corner
+    paths = {"header": run / "header.spice", "netlist": run / "cells.spice",
+             "spiceinit": model_run / "spice" / ".spiceinit", "blocks": run / "blocks.json"}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"the model run of {corner} lacks {', '.join(missing)}")
+    return paths
+
+
+def start_run(folder, inputs, phase_deg):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(inputs["spiceinit"], folder / ".spiceinit")
+    (folder / "netlist.spice").write_text(netlist_include(inputs["header"], inputs["netlist"]))
+    (folder / "record_stimulus.spice").write_text(stimulus_text(phase_deg))
+    log = open(folder / "record.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def run_all(folder, corners):
+    """Every corner and phase side by side; the CPU-minutes and exit code of each run."""
+    inputs = {corner: corner_inputs(folder, corner) for corner in corners}
+    running = {}
+    for corner in corners:
+        for phase in PHASES_DEG:
+            run = folder / corner / f"phase{phase:g}"
+            running[start_run(run, inputs[corner], phase).pid] = (corner, phase, run)
+    finished = {}
+    while running:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        corner, phase, run = running.pop(pid)
+        code = os.waitstatus_to_exitcode(status)
+        finished[(corner, phase)] = {"folder": run, "exit": code,
+                                     "cpu_min": (usage.ru_utime + usage.ru_stime) / 60}
+        print(f"{corner} phase {phase:g}: ngspice exited with {code} after "
+              f"{finished[(corner, phase)]['cpu_min']:.1f} CPU-minutes", file=sys.stderr)
+    return inputs, finished
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: python3 -m modulator.sndrrecord FOLDER CORNER...")
+    folder, corners = Path(sys.argv[1]), sys.argv[2:]
+    try:
+        inputs, finished = run_all(folder, corners)
+        record = {"level_dbfs": LEVEL_DBFS, "points": POINTS, "signal_bin": SIGNAL_BIN,
+                  "frequency_hz": FREQUENCY_HZ, "start_cycles": START,
+                  "blocks": {corner: str(inputs[corner]["blocks"]) for corner in corners},
+                  "corners": {}}
+        for corner in corners:
+            figures = model.read_blocks(inputs[corner]["blocks"])
+            runs = []
+            for phase in PHASES_DEG:
+                run = finished[(corner, phase)]
+                if run["exit"] != 0:
+                    raise MeasurementError(f"ngspice exited with {run['exit']}, see "
+                                           f"{run['folder'] / 'record.log'}")
+                runs.append({"phase_deg": phase, "cpu_min": run["cpu_min"],
+                             **transistor_figures(run["folder"], figures["vdd"])})
+            powers = [record_powers(np.array(run["codes"])) for run in runs]
+            record["corners"][corner] = {
+                "transistor": {"sndr_db": sndr_db(powers), "runs": runs},
+                "model": model_figures(figures),
+            }
+    except (MeasurementError, model.BlocksError, OSError, ValueError) as error:
+        sys.exit(f"transistor-sndr: {error}")
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    for corner, figures in record["corners"].items():
+        spread = figures["model"]["spread_db"]
+        print(f"{corner}: transistor {figures['transistor']['sndr_db']:.2f} dB, model "
+              f"{figures['model']['sndr_db']:.2f} dB at the same phases, model spread "
+              f"{spread['least']:.2f} to {spread['greatest']:.2f} dB")
+
+
+if __name__ == "__main__":
+    main()
