@@ -2,17 +2,26 @@
 
 Usage: python3 doc/cpu_table.py build/signoff/modulator/spec
 
-Each run is one single-threaded ngspice or Icarus process, so the span between the first and the
-last file that a run folder holds is its CPU time, within the second or two that signoff takes to
-write the deck.
+A deck's run is one single-threaded ngspice or Icarus process, so the span between the first and
+the last file that its run folder holds is its CPU time, within the second or two that signoff takes
+to write the deck. The model, power and dc commands run several simulations, some side by side, and
+print their own CPU time with their simulations' into command.log, which is taken where it is found.
 """
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+PRINTED_CPU = re.compile(r"took ([0-9.]+) CPU-s with its simulations")
+
 
 def run_seconds(folder):
+    log = folder / "command.log"
+    if log.is_file():
+        printed = PRINTED_CPU.findall(log.read_text(errors="replace"))
+        if len(printed) == 1:
+            return float(printed[0])
     # lstat, because signoff links the logic's image into the folder with its own old time
     times = [path.lstat().st_mtime for path in folder.iterdir() if not path.is_dir()]
     if len(times) < 2:

@@ -226,7 +226,10 @@ way, with short runs in a separate clone.
      - major
      - A stimulus designed for the coefficients, and a standard error printed for every one.
      - The stimulus is searched for the least standard error of integrator 1's coefficients
-       (``blocks.stimulus``), every fit prints its standard errors, pole and residual, and the
+       (``blocks.stimulus``, a short search from each of the best 16 random starts, then a long one
+       from the best), so that at 1 mV of residual, the bound of the residual's row, every standard
+       error is inside its bound (``tests/test_blocks.py``). Every fit prints its standard errors, pole
+       and residual, and the
        ``block_fit_*`` rows bound them at every corner and in the 40 samples, where a sample out of
        bounds counts as a miss. The misses of the clean-clone run of 1367366 were a real integrator 1
        defect, an input switch left partly off (``doc/failures.rst``).
@@ -311,3 +314,25 @@ The plan's change after R20 to R25 was read the same way before it was built.
      - medium
      - Fixed bands of 3% on integrator 2's gain, a1 and a2, and 50% on g.
      - The ``readback_*`` rows use those fixed bands.
+
+Findings from the block work, not acted on yet
+----------------------------------------------
+
+These were found while the comparator, the clock generator and the bootstrapped switch were reworked
+for the loop as wired, in scratch runs of those blocks, and no row or test covers them yet.
+
+- A 1 um xmgate would bring the drawn bootstrapped switch inside switch_tau (1.34 ns against 1.84 ns at
+  ss_cold), but at turn-off in mismatch sample 16 it held top on boot and left top at 1.07 V through
+  phase 2 (``doc/failures.rst``, "Input switch of integrator 1 partly off at ss_cold"). It was dropped,
+  and ``switch_tau_drawn`` stays in ``signoff/pending`` until a sizing clears both.
+- ``benches/loop_adder.sp`` wires the adder's devices around the OTA by hand, to break the loop at the
+  OTA's gates, and holds each bootstrapped switch's boot voltage with a source of 0.89 vdd, the ratio of
+  the earlier, smaller boot capacitor. Its margins are of that copy, not of ``cells/adder.spice`` as wired.
+- ``benches/model_noise.sp`` wires integrator 1's and integrator 2's capacitors and switches around the
+  OTA cells by hand. Integrator 1's extraction is flat, so the noise of OTA1's devices cannot be told
+  from that of its switches by instance inside it, and the OTA noise figures come from this copy.
+- The comparator's wider preamplifier pair loads the adder's outputs with about 190 fF a side, and
+  through the shared input it moves the outer trip points by up to 5 mV. The model's comparator run
+  drives each comparator on its own, so it does not see that shift; the whole-modulator runs do.
+- ph2d's rising edge now comes up to 0.9 ns after ph2, which takes that time from integrator 2's and the
+  adder's settling. Only the dc points and the power run at tt have run with it.

@@ -26,24 +26,35 @@ def extracted_cells(folder, corner):
     return sorted(path.name for path in cells.iterdir() if path.is_dir()) if cells.is_dir() else []
 
 
+def largest_harmonic(harmonics):
+    order = max(harmonics, key=lambda key: harmonics[key])
+    return f"{harmonics[order]:.1f} (order {order})"
+
+
 def corner_table(corner, figures):
     transistor, modelled = figures["transistor"], figures["model"]
     lines = [f"{corner}", "-" * len(corner), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Phase at t = 0 (degrees)", "     - Transistor SNDR (dB)",
-             "     - Model SNDR, same phase (dB)", "     - 2nd harmonic (dBc)",
-             "     - 3rd harmonic (dBc)", "     - Peak quantizer input (V)", "     - CPU-minutes"]
+             "     - Model SNDR, same phase (dB)",
+             "     - Model loop on the run's quantization error (dB)",
+             "     - Its gap to the run's DAC levels (mV rms)",
+             "     - Largest in-band harmonic (dBc)", "     - Peak quantizer input (V)",
+             "     - CPU-minutes"]
     for run, model_db in zip(transistor["runs"], modelled["phases_sndr_db"]):
-        harmonics = run["harmonics_dbc"]
         lines += [f"   * - {run['phase_deg']:g}", f"     - {run['sndr_db']:.2f}",
-                  f"     - {model_db:.2f}", f"     - {harmonics['2']:.1f}",
-                  f"     - {harmonics['3']:.1f}", f"     - {run['peak_quantizer_input_v']:.3f}",
-                  f"     - {run['cpu_min']:.0f}"]
-    spread = modelled["spread_db"]
+                  f"     - {model_db:.2f}", f"     - {run['replay_sndr_db']:.2f}",
+                  f"     - {run['replay_rms_mv']:.1f}",
+                  f"     - {largest_harmonic(run['harmonics_dbc'])}",
+                  f"     - {run['peak_quantizer_input_v']:.3f}", f"     - {run['cpu_min']:.0f}"]
+    spread, four = modelled["spread_db"], modelled["four_phase_spread_db"]
     lines += ["   * - four phases, powers averaged", f"     - {transistor['sndr_db']:.2f}",
-              f"     - {modelled['sndr_db']:.2f}", "     -", "     -", "     -", "     -", "",
+              f"     - {modelled['sndr_db']:.2f}", "     -", "     -", "     -", "     -", "     -",
+              "",
               f"The model over {sndrrecord.SPREAD_PHASES} phases spread evenly, one record each "
               f"of the same length: least {spread['least']:.2f} dB, median {spread['median']:.2f} "
-              f"dB, greatest {spread['greatest']:.2f} dB.", ""]
+              f"dB, greatest {spread['greatest']:.2f} dB. The same records taken four at a time, "
+              f"45 degrees apart, with their powers averaged as above ({len(four)} sets): "
+              f"{min(four):.2f} to {max(four):.2f} dB.", ""]
     return lines
 
 
@@ -86,7 +97,7 @@ def main():
         f"{record['level_dbfs']:g} dBFS at {record['frequency_hz'] / 1e3:.1f} kHz (bin "
         f"{record['signal_bin']}), {record['points']} codes after the {record['start_cycles']}-cycle "
         "start, SNDR with the model's Hann window and its band to 625 kHz. "
-        + " ".join(f"At {corner}, {', '.join(cells[corner]) or 'no cell'} from the extracted "
+        + " ".join(f"At {corner}, {' and '.join(cells[corner]) or 'no cell'} from the extracted "
                    "layout and the other blocks on the schematic." for corner in corners)
         + " The model runs on the block figures measured at the same corner by the model bench.",
         "",

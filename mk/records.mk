@@ -57,6 +57,7 @@ transistor-sndr: rtl layout
 		--out $(RECORD_BUILD)/sndr/$$1/model > $(RECORD_BUILD)/sndr/$$1/model.log 2>&1; \
 		grep -q "^model $$1: .*sndr_db=" $(RECORD_BUILD)/sndr/$$1/model.log \
 		|| { tail -5 $(RECORD_BUILD)/sndr/$$1/model.log; exit 1; }' sh {}
-	PYTHONPATH=. $(PYTHON) -m modulator.sndrrecord $(RECORD_BUILD)/sndr $(SNDR_RECORD_CORNERS)
+	PYTHONPATH=. $(PYTHON) -m modulator.sndrrecord run $(RECORD_BUILD)/sndr $(SNDR_RECORD_CORNERS)
+	PYTHONPATH=. $(PYTHON) -m modulator.sndrrecord summary $(RECORD_BUILD)/sndr $(SNDR_RECORD_CORNERS)
 	PYTHONPATH=. $(PYTHON) doc/transistor_sndr_table.py $(RECORD_BUILD)/sndr > $(RECORD_BUILD)/sndr/table.rst
 	cp $(RECORD_BUILD)/sndr/table.rst doc/transistor_sndr_table.rst

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from modulator import blocks, measure, model
-from modulator.simlog import check_cosim
+from modulator.simlog import check_cosim, report_cpu
 from modulator.waves import read_table
 
 PERIOD = 50e-9
@@ -170,6 +170,7 @@ def main():
         results["agreement_pct"] = abs(model_mean - results["mean_code_v"]) / measure.FULL_SCALE * 100.0
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    report_cpu("dc")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from modulator import blocks, model
+from modulator.simlog import report_cpu
 
 # the specification judges the loss budget at the slow hot corner
 LOSS_TABLE_CORNER = "ss_hot"
@@ -52,7 +53,6 @@ def judged(results, fit, bounds):
 
 
 def main():
-    started = os.times()
     work = Path(os.environ["SIGNOFF_DIR"])
     arguments = blocks.signoff_arguments()
     corner, seed = arguments[2], arguments[5]
@@ -77,9 +77,7 @@ def main():
         table = model.loss_table(figures_of_blocks)
         (work / "loss_table.txt").write_text(table)
         print(table, file=sys.stderr)
-    finished = os.times()
-    seconds = sum(finished[:4]) - sum(started[:4])
-    print(f"model bench took {seconds:.1f} CPU-s with its simulations", file=sys.stderr)
+    report_cpu("model")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from modulator import blocks, measure, readback
 from modulator.dcbench import (CODE_NODES, CODE_OFFSET, DAC_NODES, PERIOD, SELECT_NODES, START,
                                dac_timing, table_codes)
 from modulator.measure import MeasurementError
-from modulator.simlog import check_cosim
+from modulator.simlog import check_cosim, report_cpu
 from modulator.waves import read_table
 
 DECK = blocks.BENCHES / "power.sp"
@@ -102,6 +102,7 @@ def main():
                     for name, value in readback.deviations_pct(read, block_figures).items()})
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    report_cpu("power")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
-"""Simulator logs that hold a failed run, or one whose logic did not keep step with the circuit."""
+"""Simulator logs that hold a failed run, or one whose logic did not keep step with the circuit, and
+the CPU time that a bench reports."""
 
+import os
+import sys
 from pathlib import Path
 
 from modulator.measure import MeasurementError
@@ -31,3 +34,10 @@ def check_lines(path, failed):
 def check_cosim(path):
     """Raise if the log is missing or shows that the co-simulated logic did not keep step."""
     check_lines(path, lambda line: any(marker in line for marker in COSIM_FAILURES))
+
+
+def report_cpu(bench):
+    """Print to stderr the CPU time of this process and its finished simulations, for doc/cpu.rst."""
+    times = os.times()
+    seconds = times.user + times.system + times.children_user + times.children_system
+    print(f"{bench} bench took {seconds:.1f} CPU-s with its simulations", file=sys.stderr)

@@ -99,38 +99,70 @@ def model_codes(figures, phase, stream):
 
 
 def model_figures(figures):
-    """The model at the transistor runs' phases, and its spread over many phases."""
+    """The model at the transistor runs' phases, and its spread over many phases.
+
+    The spread is given for one record, and for the powers of four records averaged as the
+    transistor figure is, over sets of four phases 45 degrees apart.
+    """
     matched = [record_powers(model_codes(figures, model_phase(phase), stream))
                for stream, phase in enumerate(PHASES_DEG)]
-    spread = [sndr_db([record_powers(model_codes(figures, 2 * math.pi * index / SPREAD_PHASES,
-                                                 len(PHASES_DEG) + index))])
+    spread = [record_powers(model_codes(figures, 2 * math.pi * index / SPREAD_PHASES,
+                                        len(PHASES_DEG) + index))
               for index in range(SPREAD_PHASES)]
+    single = [sndr_db([powers]) for powers in spread]
+    step = SPREAD_PHASES // 8
+    four_phase = [sndr_db([spread[(first + step * index) % SPREAD_PHASES] for index in range(4)])
+                  for first in range(0, SPREAD_PHASES, len(PHASES_DEG))]
     return {
         "phases_sndr_db": [sndr_db([powers]) for powers in matched],
         "sndr_db": sndr_db(matched),
-        "spread_db": {"least": min(spread), "median": float(np.median(spread)),
-                      "greatest": max(spread)},
+        "spread_db": {"least": min(single), "median": float(np.median(single)),
+                      "greatest": max(single)},
+        "four_phase_spread_db": four_phase,
     }
 
 
-def transistor_figures(folder, vdd):
-    """Codes of one transistor run's record, and its SNDR and harmonics."""
+def replayed(figures, phase_deg, codes, quantizer_input):
+    """The model's loop driven by a run's own quantization error, from the run's first cycle.
+
+    The error is what the run's quantizer added, its code's level over the quantizer's gain less
+    its input. Where the loop as wired is the model's loop, the replay gives back the run's DAC
+    levels and SNDR, whatever the error sequence; a gap between them is a loop or circuit error
+    that the model does not hold.
+    """
+    levels = measure.code_volts(codes)
+    error = levels / model.quantizer_gain(figures) - quantizer_input
+    u0, u1 = model.tone(LEVEL_DBFS, model_phase(phase_deg), POINTS, SIGNAL_BIN, settle=START)
+    outputs, _ = model.linear_loop(figures, u0, u1, error)
+    return {
+        "replay_sndr_db": sndr_db([model.band_powers(outputs[START:], SIGNAL_BIN, BAND_BINS)]),
+        "replay_rms_mv": 1e3 * float(np.sqrt(np.mean((outputs[START:] - levels[START:]) ** 2))),
+        "quantization_error_rms_mv": 1e3 * float(error[START:].std()),
+    }
+
+
+def transistor_figures(folder, figures, phase_deg):
+    """Codes of one transistor run's record, its SNDR and harmonics, and the model's replay."""
     check_cosim(folder / "record.log")
     blocks.check_log(folder / "record.log")
     table = read_table(folder / "record_waves.txt",
                        ["time"] + [f"v({node})" for node in CODE_NODES + STATE_NODES])
-    codes = table_codes(table, vdd)
+    codes = table_codes(table, figures["vdd"])
     if codes.size < START + POINTS:
         raise MeasurementError(f"{folder}: {codes.size} cycles, the record needs {START + POINTS}")
-    record = codes[START:START + POINTS]
-    instants = measure.sample_instants(table["time"], PERIOD, blocks.HOLD_OFFSET)[START:START + POINTS]
-    quantizer_input = (np.interp(instants, table["time"], table["v(xdut.vp)"])
-                       - np.interp(instants, table["time"], table["v(xdut.vn)"]))
+    codes = codes[:START + POINTS]
+    # the comparators decide at 25 ns on what the adder holds at the end of phase 1
+    time = table["time"]
+    instants = measure.sample_instants(time, PERIOD, blocks.HOLD_OFFSET)[:START + POINTS]
+    quantizer_input = (np.interp(instants, time, table["v(xdut.vp)"])
+                       - np.interp(instants, time, table["v(xdut.vn)"]))
+    record = codes[START:]
     return {
         "codes": record.tolist(),
         "sndr_db": sndr_db([record_powers(record)]),
         "harmonics_dbc": harmonics_dbc(record),
-        "peak_quantizer_input_v": float(np.abs(quantizer_input).max()),
+        "peak_quantizer_input_v": float(np.abs(quantizer_input[START:]).max()),
+        **replayed(figures, phase_deg, codes, quantizer_input),
     }
 
 
@@ -159,60 +191,71 @@ def start_run(folder, inputs, phase_deg):
 
 
 def run_all(folder, corners):
-    """Every corner and phase side by side; the CPU-minutes and exit code of each run."""
+    """Every corner and phase side by side, one thread each; FOLDER/runs.json holds how each ended."""
     inputs = {corner: corner_inputs(folder, corner) for corner in corners}
     running = {}
     for corner in corners:
         for phase in PHASES_DEG:
             run = folder / corner / f"phase{phase:g}"
             running[start_run(run, inputs[corner], phase).pid] = (corner, phase, run)
-    finished = {}
+    finished = []
     while running:
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
         corner, phase, run = running.pop(pid)
-        code = os.waitstatus_to_exitcode(status)
-        finished[(corner, phase)] = {"folder": run, "exit": code,
-                                     "cpu_min": (usage.ru_utime + usage.ru_stime) / 60}
-        print(f"{corner} phase {phase:g}: ngspice exited with {code} after "
-              f"{finished[(corner, phase)]['cpu_min']:.1f} CPU-minutes", file=sys.stderr)
-    return inputs, finished
+        finished.append({"corner": corner, "phase_deg": phase, "folder": str(run),
+                         "exit": os.waitstatus_to_exitcode(status),
+                         "cpu_min": (usage.ru_utime + usage.ru_stime) / 60})
+        print(f"{corner} phase {phase:g}: ngspice exited with {finished[-1]['exit']} after "
+              f"{finished[-1]['cpu_min']:.1f} CPU-minutes", file=sys.stderr)
+    (folder / "runs.json").write_text(json.dumps(finished, indent=1) + "\n")
+
+
+def summary(folder, corners):
+    """FOLDER/record.json from the finished runs and the model on the same corners' blocks."""
+    inputs = {corner: corner_inputs(folder, corner) for corner in corners}
+    finished = {(run["corner"], run["phase_deg"]): run
+                for run in json.loads((folder / "runs.json").read_text())}
+    record = {"level_dbfs": LEVEL_DBFS, "points": POINTS, "signal_bin": SIGNAL_BIN,
+              "frequency_hz": FREQUENCY_HZ, "start_cycles": START,
+              "blocks": {corner: str(inputs[corner]["blocks"]) for corner in corners},
+              "corners": {}}
+    for corner in corners:
+        figures = model.read_blocks(inputs[corner]["blocks"])
+        runs = []
+        for phase in PHASES_DEG:
+            run = finished.get((corner, phase))
+            if run is None:
+                raise MeasurementError(f"no run of {corner} at phase {phase:g}")
+            if run["exit"] != 0:
+                raise MeasurementError(f"ngspice exited with {run['exit']}, see "
+                                       f"{Path(run['folder']) / 'record.log'}")
+            runs.append({"phase_deg": phase, "cpu_min": run["cpu_min"],
+                         **transistor_figures(Path(run["folder"]), figures, phase)})
+        powers = [record_powers(np.array(run["codes"])) for run in runs]
+        record["corners"][corner] = {
+            "transistor": {"sndr_db": sndr_db(powers), "runs": runs},
+            "model": model_figures(figures),
+        }
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
 
 
 def main():
-    if len(sys.argv) < 3:
-        sys.exit("usage: python3 -m modulator.sndrrecord FOLDER CORNER...")
-    folder, corners = Path(sys.argv[1]), sys.argv[2:]
+    steps = {"run": run_all, "summary": summary}
+    if len(sys.argv) < 4 or sys.argv[1] not in steps:
+        sys.exit("usage: python3 -m modulator.sndrrecord run|summary FOLDER CORNER...")
+    folder, corners = Path(sys.argv[2]), sys.argv[3:]
     try:
-        inputs, finished = run_all(folder, corners)
-        record = {"level_dbfs": LEVEL_DBFS, "points": POINTS, "signal_bin": SIGNAL_BIN,
-                  "frequency_hz": FREQUENCY_HZ, "start_cycles": START,
-                  "blocks": {corner: str(inputs[corner]["blocks"]) for corner in corners},
-                  "corners": {}}
-        for corner in corners:
-            figures = model.read_blocks(inputs[corner]["blocks"])
-            runs = []
-            for phase in PHASES_DEG:
-                run = finished[(corner, phase)]
-                if run["exit"] != 0:
-                    raise MeasurementError(f"ngspice exited with {run['exit']}, see "
-                                           f"{run['folder'] / 'record.log'}")
-                runs.append({"phase_deg": phase, "cpu_min": run["cpu_min"],
-                             **transistor_figures(run["folder"], figures["vdd"])})
-            powers = [record_powers(np.array(run["codes"])) for run in runs]
-            record["corners"][corner] = {
-                "transistor": {"sndr_db": sndr_db(powers), "runs": runs},
-                "model": model_figures(figures),
-            }
-    except (MeasurementError, model.BlocksError, OSError, ValueError) as error:
+        record = steps[sys.argv[1]](folder, corners)
+    except (MeasurementError, model.BlocksError, OSError, ValueError, KeyError) as error:
         sys.exit(f"transistor-sndr: {error}")
-    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
-    for corner, figures in record["corners"].items():
-        spread = figures["model"]["spread_db"]
+    for corner, figures in (record or {}).get("corners", {}).items():
+        spread = figures["model"]["four_phase_spread_db"]
         print(f"{corner}: transistor {figures['transistor']['sndr_db']:.2f} dB, model "
-              f"{figures['model']['sndr_db']:.2f} dB at the same phases, model spread "
-              f"{spread['least']:.2f} to {spread['greatest']:.2f} dB")
+              f"{figures['model']['sndr_db']:.2f} dB at the same phases, model over "
+              f"{len(spread)} sets of four phases {min(spread):.2f} to {max(spread):.2f} dB")
 
 
 if __name__ == "__main__":

@@ -155,6 +155,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `make dwa-flow` | takes the DWA through the stock OpenROAD flow on sky130hd at its slow and fast corners (`flow/dwa.sh`) |
 | `make model-records` | runs the model bench at tt and ss_hot, then SNDR against input level and a long spectrum, into `doc/model_records.rst` (not in CI) |
 | `make dc-third-corners` | runs the 0.3 V DC point at ss_hot, ss_cold and ff_cold and writes `doc/dc_third_corners.rst` (not in CI) |
+| `make transistor-sndr` | runs the whole modulator on transistors with a -2 dBFS sine at four phases at tt and ss_hot, beside the model on the same corners' block figures, and writes `doc/transistor_sndr_table.rst` and its spectrum plot (not in CI; about half an hour on eight cores) |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 `signoff/modulator.toml` holds the benches and includes the locked limits in
