@@ -237,6 +237,16 @@ SNDR against input level at tt and ss_hot, from the model (same record):
 
 .. image:: plots/model_sndr_level.png
 
+The whole modulator on transistors, 512 codes at -2 dBFS and tt after the 16-cycle start, beside the
+model's record at the same phase (``doc/transistor_sndr.rst``, ``make transistor-sndr``, the run of
+commit 559ca31 with integrator 1 and OTA1 extracted). Over four phases the transistors give 54.4 dB at tt
+and 55.0 dB at ss_hot, and the model on the same corners' block figures 55.8 and 58.5 dB at the same
+phases. Replayed through the model's loop on its own quantization error, every transistor record gives
+back its SNDR within 0.15 dB, so the loop as wired is the model's loop, and the spread is that of
+short records:
+
+.. image:: plots/transistor_sndr_spectrum.png
+
 Integrator 1 as drawn (``doc/plots/layout.py`` from ``make layout``):
 
 .. image:: plots/integrator1_layout.png

@@ -280,8 +280,9 @@ The plan's change after R20 to R25 was read the same way before it was built.
      - major
      - That fault targets ``sndr_slow_hot``, and the read-back takes slips on the cell's ports.
      - ``resonator_crossed`` gave 48.7 dB on ``sndr_slow_hot`` at ss_hot (signoff sim, model, on a copy
-       with the patch). ``integrator2_output_grounded`` is aimed at ``readback_integrator2_gain``, and
-       only the read-back's unit test of a dead integrator 2 (-100%) has been run.
+       with the patch). ``integrator2_output_grounded`` is aimed at ``readback_integrator2_gain``. In the
+       CI run of commit b31b58c the faults check passed all seven planted faults of the modulator, these
+       two among them, each failing its row.
    * - R27
      - A fit that exits on a bound turns a caught fault into an error and voids the yield row.
      - major

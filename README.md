@@ -129,7 +129,8 @@ the integrator 2 fault that no row sees yet, integrator 1's settling in a config
 blocks are not drawn yet, the 0.3 V points at the other corners (a make target,
 `doc/dc_third_corners.rst`), and the CPU time of CI. The design review
 and its coverage are in `doc/design_review.rst`, the design failures met so far in `doc/failures.rst`,
-the CPU time of each bench in `doc/cpu.rst`, the model's longer records in `doc/model_records.rst` and
+the CPU time of each bench in `doc/cpu.rst`, the model's longer records in `doc/model_records.rst`, the
+whole modulator's SNDR on transistors beside the model in `doc/transistor_sndr.rst`, and
 the datasheet in `doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by
 `doc/plots/power_run.py` from the waveforms of a power run, which needs matplotlib) shows the codes and
 the DWA's selects of the whole modulator at tt with a -1 dBFS sine.
