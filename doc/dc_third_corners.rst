@@ -6,7 +6,7 @@ This file is written by ``doc/dc_third_table.py`` from ``make dc-third-corners``
 The plus and minus 0.4 V points are DAC levels, where a loop with dead integrators still outputs
 the right code, so each corner outside tt also gets one 0.3 V point, one polarity a corner.
 These runs are too long for CI's time and are made by hand. The table below comes from commit
-585a350, with integrator1 and ota1 from their extracted layouts and the other blocks on the schematic, in ``build/records/third``.
+85e73f0, with integrator1 and ota1 from their extracted layouts and the other blocks on the schematic, in ``build/records/third``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ These runs are too long for CI's time and are made by hand. The table below come
      - at most 2
      - 0.39
      - 0.39
-     - 0.39
+     - 0.00
    * - start-up cycles
      - at most 16
      - 15
@@ -38,9 +38,9 @@ These runs are too long for CI's time and are made by hand. The table below come
      - 0
    * - select margin, ns
      - at least 0.5
-     - 2.84
-     - 3.30
-     - 0.67
+     - 2.90
+     - 3.38
+     - 0.62
    * - decisions outside their window
      - 0
      - 0
