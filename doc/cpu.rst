@@ -1,12 +1,15 @@
 CPU time by bench
 =================
 
-Every run is one ngspice or Icarus process on one thread, so a run's CPU time is the span of the files
-in its run folder. The table below comes from the clean-clone run of ``.ci/run`` on commit 3812a97, with
-an empty HOME on the 8-core development machine, and was printed by
-``python3 doc/cpu_table.py build/signoff/modulator/spec``. That run's ``make check`` took 22.2 minutes of
-wall time and 153 CPU-minutes by ``time``, against a budget of 30 minutes on eight cores and 200
-CPU-minutes in all. Eight runs share the machine for most of it, and each long run is slower for that.
+The table below comes from the clean-clone run of ``.ci/run`` on commit d9f0f46, with an empty HOME on
+the 8-core development machine and nothing else running, and was printed by
+``python3 doc/cpu_table.py build/signoff/modulator/spec``. A deck's run is one ngspice or Icarus process
+on one thread, so its CPU time is the span of the files in its run folder. The model, dc and power
+commands run several simulations, some side by side, and print their own CPU time with their
+simulations' (``modulator/simlog.py``), which the table takes. ``make check`` took 53.6 minutes of wall
+time, the spec check of ``signoff/modulator.toml`` 44 minutes and its faults 6, and the whole of
+``.ci/run`` 348 CPU-minutes by ``time``, against a budget of 30 minutes on eight cores and 200
+CPU-minutes for ``make check``. The shortfall stands in ``signoff/pending`` as ``ci_time``.
 
 .. list-table::
    :header-rows: 1
@@ -14,61 +17,57 @@ CPU-minutes in all. Eight runs share the machine for most of it, and each long r
    * - Bench
      - Kind
      - Runs
-     - Seconds a run
+     - CPU-seconds a run
      - CPU-minutes
    * - dc
-     - command, 7.25 us transient of the whole modulator
+     - command, 7.25 us transient of the whole modulator, with the model's own block run at the
+       specification's DC points
      - 14 (4 corners and 2 inputs, 4 mismatch samples, plus and minus 0.3 V at tt)
-     - 489 to 681
-     - 132.9
+     - 670 to 1083
+     - 195.4
+   * - model
+     - command, the block runs (loop filter and quantizer, comparators, OTA noise) and the model
+     - 44 (4 corners, 40 mismatch samples at ss_cold)
+     - 105 to 153
+     - 96.6
+   * - power
+     - command, 4 us transient of the whole modulator beside its own block run
+     - 1
+     - 584
+     - 9.7
+   * - settling
+     - deck, 300 ns transient of integrator 1 with its loads
+     - 2
+     - 136 to 137
+     - 4.5
    * - quantizer
      - deck, 12.9 us transient of the quantizer alone
      - 4
-     - 121 to 127
-     - 8.2
-   * - power
-     - deck, 4 us transient of the whole modulator
+     - 59 to 82
+     - 4.5
+   * - dwa_flow
+     - command, the OpenROAD flow on two threads
      - 1
-     - 276
-     - 4.6
-   * - settling
-     - deck, 200 ns transient of integrator 1 with its loads
-     - 2
-     - 119 to 126
-     - 4.1
-   * - clocks
-     - deck, 200 ns transient
-     - 4
-     - 22 to 29
-     - 1.8
-   * - dwa_cosim
-     - deck, 1 us transient of the clocks, the DWA through d_cosim and the drivers
-     - 1
-     - 81
-     - 1.4
-   * - loop1, loop2, loop_adder
-     - decks, operating point and AC
-     - 4 each
-     - 3 to 5
-     - 0.9
-   * - switch, ota_op, dwa
+     - 93
+     - 1.5
+   * - every other bench
      - decks and Icarus
-     - 4
-     - under 3
-     - 0.1
+     - 25
+     - under 45
+     - 3.3
    * - all
      -
-     - 42
+     - 91
      -
-     - 153.9
+     - 315.5
 
-The planted faults rerun loop1 at every corner and the DWA bench, 6 s in all. Run times move with the
-load on the machine. The same circuit took 31 minutes of wall time and 180 CPU-minutes in the clean-clone
-run before this one (commit 9973330), when the two runs at plus and minus 0.3 V were queued behind the
-short benches and each long run took 9.7 to 16.5 minutes. Signoff starts the runs in the order of the
-rows, so the whole-modulator rows now come first among the project's rows. A later clean-clone run on commit
-a0f02b0, which changed only documents and comments, took 22.7 minutes and 157 CPU-minutes and gave the
-same results table.
+The planted faults of the modulator took 6 minutes and those of integrator 1 a few seconds. Alone on the
+machine a dc run took 7.8 to 9.3 CPU-minutes (``make dc-third-corners``, three at once) and a model run
+84 CPU-seconds at tt, so eight runs at once slow each run by up to half. The model runs fit 14 cycles
+after a 2-cycle start with a designed stimulus (``modulator/blocks.py``); in the clean-clone run of
+585a350, with the earlier 16-cycle fit and a random stimulus, they took 157 CPU-minutes and the dc runs 293, with more
+load beside them. The project's CI run of commit b31b58c, on its own machine, took 86 minutes in all,
+the spec check 70 and the faults 10.
 
 Where the time goes
 -------------------

@@ -68,7 +68,7 @@ Pins
 Performance
 -----------
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit 585a350, whose full table is
+The figures below come from the clean-clone run of ``.ci/run`` on commit d9f0f46, whose full table is
 in the README, unless the row names another run. Integrator 1 and OTA1 are simulated from their
 extraction wherever a bench holds them.
 
@@ -81,11 +81,11 @@ extraction wherever a bench holds them.
      - Source
    * - SNDR over 625 kHz, -2 dBFS, ss_hot
      - at least 56 dB
-     - 56.7 dB (see the note on scatter)
+     - 56.9 dB (see the note on scatter)
      - model on block runs at ss_hot
    * - SNDR at tt (stretch)
      - at least 58 dB
-     - 56.2 dB, missed
+     - 57.0 dB, missed
      - model
    * - overloads at -1 dBFS, every corner
      - none
@@ -97,7 +97,11 @@ extraction wherever a bench holds them.
      - model, on trip points from the transistors
    * - mismatch samples at 53 dB or more, ss_cold
      - 38 of 40
-     - 36 of 40, missed (``doc/failures.rst``)
+     - 40 of 40 (55.7 to 57.3 dB)
+     - model, each sample's own block runs
+   * - mismatch samples with no overload at -1 dBFS, ss_cold
+     - 38 of 40
+     - 40 of 40
      - model, each sample's own block runs
    * - model mean code minus transistors', DC at plus and minus 0.4 V
      - at most 1.5%
@@ -105,7 +109,7 @@ extraction wherever a bench holds them.
      - model against the whole modulator
    * - DC error, 128 cycles after a 16-cycle start, every corner and four mismatch samples
      - at most 2%
-     - 0.00 to 0.78%
+     - 0.00 to 0.39%
      - whole modulator
    * - start-up
      - at most 16 cycles
@@ -113,8 +117,16 @@ extraction wherever a bench holds them.
      - whole modulator
    * - analog power at tt, -1 dBFS sine
      - at most 6 mW
-     - 3.55 mW
+     - 3.58 mW
      - whole modulator
+   * - integrator 2's gain, a1 and a2 fitted on the whole modulator at tt, against its block run
+     - within 3%
+     - +0.14%, -0.23% and -1.13%
+     - whole modulator's waveforms
+   * - resonator g fitted on the whole modulator at tt, against its block run
+     - within 50%
+     - -2.3%
+     - whole modulator's waveforms
    * - OTA1 loop gain and phase margin, integration phase
      - at least 50 dB and 60 deg
      - 60.7 to 62.1 dB, 79.3 to 93.0 deg
@@ -133,7 +145,7 @@ extraction wherever a bench holds them.
      - extracted integrator 1's netlist
    * - adder's reset residue, every corner and 40 samples at ss_cold
      - at most 1 mV rms
-     - 0.038 mV, 0.31 mV in the samples
+     - 0.018 mV, 0.18 mV in the samples
      - model's block runs
    * - DWA setup and hold slack, slow and fast corners, 5% derate; routing violations
      - at least 0 ns; none
@@ -157,8 +169,10 @@ sample (``modulator/blocks.py``), never from a number typed in:
    * - Figure
      - Run
    * - integrator gains and poles, each DAC unit's weight, the resonator, the adder's three gains, offsets
-     - one open-loop charge-transfer run of integrator 1, integrator 2 and the adder with the real
-       clock phases and DAC drivers, 16 cycles fitted by least squares
+     - one open-loop charge-transfer run of the loop-filter cell that the modulator instantiates, with
+       the real quantizer, clock phases and DAC drivers: a stimulus designed for the coefficients'
+       standard errors, 14 cycles after a 2-cycle start fitted by least squares, each coefficient with
+       its standard error, which the ``block_fit_*`` rows bound
    * - comparator trip points
      - the ladder and four comparators, each ramped in 2 mV steps over plus and minus 32 mV around its
        threshold
@@ -177,10 +191,10 @@ block figures and prints the agreement with the transistors' mean code.
 Loss table
 ----------
 
-The loss table of the model bench at ss_hot (the clean-clone run of commit 585a350, in the log of that
-run's model bench at ss_hot) starts from the ideal loop and switches in one error at a time. The "share"
-column is the difference of two chaotic runs, which cannot resolve much below -70 dBc, so each additive
-error is also driven alone through the linear loop ("alone").
+The loss table of the model bench at ss_hot (the clean-clone run of commit d9f0f46, in
+``loss_table.txt`` of that run's model bench at ss_hot) starts from the ideal loop and switches in one
+error at a time. The "share" column is the difference of two chaotic runs, which cannot resolve much
+below -70 dBc, so each additive error is also driven alone through the linear loop ("alone").
 
 .. list-table::
    :header-rows: 1
@@ -194,36 +208,39 @@ error is also driven alone through the linear loop ("alone").
      -
      -
    * - gains and poles
-     - 56.75
-     - -69.1
+     - 56.35
+     - -64.7
      -
    * - thresholds and offsets
-     - 56.89
+     - 57.13
      - not seen
      -
    * - DAC unit mismatch
-     - 57.17
+     - 57.20
      - not seen
      - -88.6
    * - kT/C noise
-     - 57.10
-     - -75.2
+     - 57.28
+     - not seen
      - -82.3
    * - OTA noise (estimate)
-     - 56.67
-     - -66.9
+     - 56.87
+     - -67.3
      - -73.5
    * - all errors
      -
-     - -67.8
+     - -71.5
      -
    * - DWA off, for comparison
-     - 54.66
+     - 55.13
      -
-     - -58.8
+     - -59.1
 
-The OTA noise is the largest error. It is an estimate from .noise of each OTA in its integration-phase
-loop, integrated from 10 kHz to 10 GHz and counted as if it were white, so it is likely pessimistic.
+Of the errors that can be driven alone, the OTA noise is the largest. It is an estimate from .noise of
+each OTA in its integration-phase loop, integrated from 10 kHz to 10 GHz and counted as if it were
+white, so it is likely pessimistic. The gains and poles, which change the loop itself and cannot be
+driven alone, show the largest share in this run, -64.7 dBc; at that level a share moves by a few
+decibels between nearly equal circuits (see the note on scatter).
 
 Plots
 -----
@@ -288,14 +305,15 @@ below.
      - kept, since it shapes the mismatch of the units out of the band
    * - Process, supply and power
      - 0.13 um, 52.5 mW at 100 MHz
-     - SKY130, 1.62 to 1.98 V, 3.55 mW analog at 20 MHz
+     - SKY130, 1.62 to 1.98 V, 3.58 mW analog at 20 MHz
      - the target process and a tenth of the band
 
 Open items
 ----------
 
 Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. They
-are the mismatch yield (36 of 40 samples at ss_cold; the four misses are the samples whose integrator 1
-fits leave the largest residuals, and the fit is to be rebuilt), the integrator 2 fault that no row sees
-yet, integrator 1's settling in a configuration whose other blocks are not drawn yet, the 0.3 V points
-outside tt, which are a recorded make target (``doc/dc_third_corners.rst``), and the CPU time of CI.
+are integrator 1's settling in a configuration whose other blocks are not drawn yet (met on integrator
+1's extraction), the 0.3 V points outside tt, which are a recorded make target
+(``doc/dc_third_corners.rst``), the CPU time of CI, and the drawn bootstrapped switch's time constant.
+The stretch SNDR at tt is missed and printed. Findings from the block work that no row covers yet are
+listed at the end of ``doc/design_review.rst``.

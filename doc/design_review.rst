@@ -232,7 +232,8 @@ way, with short runs in a separate clone.
        and residual, and the
        ``block_fit_*`` rows bound them at every corner and in the 40 samples, where a sample out of
        bounds counts as a miss. The misses of the clean-clone run of 1367366 were a real integrator 1
-       defect, an input switch left partly off (``doc/failures.rst``).
+       defect, an input switch left partly off (``doc/failures.rst``). In the clean-clone run of d9f0f46
+       every one of the 40 samples at ss_cold passes, at 55.7 to 57.3 dB.
    * - R22
      - The adder's phase-2 reset leaves 5.7 mV rms at ss_cold, up to 30 mV in mismatch samples, and the
        model leaves it out.
@@ -295,8 +296,9 @@ The plan's change after R20 to R25 was read the same way before it was built.
      - major
      - 10% on g and 1% on every gain, from a designed stimulus, with the model runs held to 149
        CPU-minutes.
-     - The ``block_fit_*`` rows use those bounds, and the fit takes 14 cycles after a 2-cycle start. The
-       model runs' CPU-minutes with this fit have not been measured in a clean-clone run yet.
+     - The ``block_fit_*`` rows use those bounds, and the fit takes 14 cycles after a 2-cycle start. In
+       the clean-clone run of d9f0f46 the 44 model runs took 96.6 CPU-minutes (``doc/cpu.rst``), and
+       the largest standard errors were 0.06% on a gain and 0.68% on g.
    * - R29
      - A settling bench with bench gates drops the DAC drivers' 0.4 ns.
      - medium

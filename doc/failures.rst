@@ -501,6 +501,17 @@ Resonator error over its bound at ff_cold
    bypass. Fix: no bypass in the loop deck, as above. ff_cold then gave 0.30% with 0.023 mV of residual
    (signoff sim, model, ff_cold, 16-cycle fit) and 0.43% with 0.020 mV over the 14-cycle fit.
 
+Designed stimulus too weak for 14 fitted cycles
+   When the fit was cut from 16 to 14 cycles after a 2-cycle start, the designed stimulus gave a design
+   cost of 1152: at 1 mV of residual, the bound of the residual's row, the largest standard error would
+   be 1.15 times its bound (``tests/test_blocks.py``,
+   ``test_stimulus_bounds_every_error_at_a_millivolt_of_residual``, which commit 0c66a5e had eased to
+   0.5 mV). The local search had stayed in the valley of its one best random start: 3,000, 10,000 and
+   30,000 steps from it gave 1152, 1149 and 1149, and other search seeds 960 and 1186. Fix: a 1,000-step
+   search from each of the 16 best starts, then 3,000 steps from the best of them, which gives 828, so
+   the test holds at 1 mV again. In the clean-clone run of d9f0f46 the fits then left 0.012 to 0.048 mV
+   of residual, with standard errors of 0.06% at most on a gain and 0.68% on g.
+
 Model fault stopped on the linear-range guard
    In the clean-clone runs of commits bc3b708 and 585a350 the planted fault that halves integrator 1's
    integration capacitors did not fail stable_overloads: its model run at tt stopped on the block run's

@@ -31,6 +31,9 @@ def row_sources():
             source = SOURCES.get(bench, SCHEMATIC)
             if bench == "ota_op" and row["name"].startswith("ota1"):
                 source = "extracted OTA1"
+            if row["figure"].startswith("power.readback_"):
+                source = ("fit on the whole modulator's waveforms against its own block run, "
+                          "integrator 1 and OTA1 extracted")
             if row["figure"] == "dc.agreement_pct":
                 source = "model against the transistors, integrator 1 and OTA1 extracted"
             sources[row.get("about", row["name"])] = source

@@ -50,64 +50,80 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 585a350 (empty HOME, eight
-cores). Its spec check took 67 minutes and ended with every row met but one: the mismatch yield, 36 of
-the 40 samples at ss_cold against 38 (`doc/failures.rst`, "Mismatch samples with poor integrator 1
-fits"), which stands in `signoff/pending`. The table is signoff's own summary (`spec/table.md` of that
-run), the worst value over the corners that each row names, and `doc/results_table.py` adds the Source
-column: whether the figure comes from the model, the schematic or an extracted layout. Signoff marks a
-row "on the schematic" whenever a block of its bench is still a schematic, which is true of every transistor bench
-here, so the Source column is the one that says what was simulated.
+Every figure below comes from one clean-clone run of `.ci/run` on commit d9f0f46 (empty HOME, eight
+cores), in which `signoff run signoff/modulator.toml` ended SIGNOFF PASS with every row met, and
+`signoff/integrator1.toml` ended OPEN on its one row in `signoff/pending`. The table is signoff's own
+summary (`spec/table.md` of that run), the worst value over the corners that each row names, and
+`doc/results_table.py` adds the Source column: whether the figure comes from the model, the schematic
+or an extracted layout. Signoff marks a row "on the schematic" whenever a block of its bench is still a
+schematic, which is true of every transistor bench here, so the Source column is the one that says what
+was simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 56.665 | dB | ss_hot | 56.665 | 56.665 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 56.873 | dB | ss_hot | 56.873 | 56.873 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 0.9 |  | ss_cold, mean of 40 samples | 0.9 | 0.9 | missed on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| model SNDR at -2 dBFS | at least 58 | 56.234 | dB | tt | 56.234 | 56.234 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
+| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| model SNDR at -2 dBFS | at least 58 | 56.979 | dB | tt | 56.979 | 56.979 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
 | first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.745 | dB | ss_hot | 60.745 | 62.143 | met on the schematic | extracted OTA1 |
 | first OTA, differential loop in the integration phase | at least 60 | 79.304 | deg | ss_cold | 79.304 | 92.989 | met on the schematic | extracted OTA1 |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.803 | ns | ss_hot | 16.786 | 20.803 | met on the schematic | extracted integrator 1, schematic loads |
-| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.4 | 6.9389e-15 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.843 | ns | ss_hot | 16.849 | 20.843 | met on the schematic | extracted integrator 1, schematic loads |
+| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | the same at every corner | at most 2 | 0.39062 | % | tt vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 2 | 6.9389e-15 | 0.78125 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| the same DC test in four mismatch samples | at most 2 | 0.39062 | % | tt vid=0.4 sample 1 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | model against the transistors, integrator 1 and OTA1 extracted |
-| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=0.4 | 11 | 15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.5545 | mW | tt | 3.5545 | 3.5545 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=-0.4 | 11 | 15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.575 | mW | tt | 3.575 | 3.575 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | ota1_cm_phase_margin | at least 45 | 80.221 | deg | ss_cold | 80.221 | 85.34 | met on the schematic | extracted OTA1 |
 | ota2_phase_margin | at least 60 | 82.085 | deg | ss_cold | 82.085 | 109.56 | met on the schematic | schematic |
 | ota2_cm_phase_margin | at least 45 | 75.475 | deg | ff_cold | 75.475 | 83.01 | met on the schematic | schematic |
-| adder_phase_margin | at least 60 | 85.447 | deg | ff_cold | 85.447 | 103.06 | met on the schematic | schematic |
-| adder_cm_phase_margin | at least 45 | 77.648 | deg | ss_cold | 77.648 | 80.268 | met on the schematic | schematic |
+| adder_phase_margin | at least 60 | 86.148 | deg | ff_cold | 86.148 | 105.5 | met on the schematic | schematic |
+| adder_cm_phase_margin | at least 45 | 75.899 | deg | ss_cold | 75.899 | 79.112 | met on the schematic | schematic |
 | dwa_bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_setup_slack | at least 0 | 0.295 | ns | tt | 0.295 | 0.295 | met | routed netlist, OpenROAD |
 | dwa_hold_slack | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed netlist, OpenROAD |
 | dwa_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist, OpenROAD |
 | times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.71722 | ns | ff_cold vid=-0.4 | 0.71722 | 3.3537 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_third | at least 0.5 | 1.5976 | ns | tt vid=0.3 | 1.5976 | 1.6017 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.73645 | ns | ff_cold vid=-0.4 | 0.73645 | 3.3764 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_third | at least 0.5 | 1.5883 | ns | tt vid=-0.3 | 1.5883 | 1.6291 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | comparator output changes outside the decision window, 25 to 27.5 ns into the cycle | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | late_decisions_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| mean code minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| mean code minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dc_third_typical_negative | at most 2 | 0.39062 | % | tt vid=-0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_sine | at least 0.5 | 1.6018 | ns | tt | 1.6018 | 1.6018 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
+| dac_select_margin_sine | at least 0.5 | 1.5832 | ns | tt | 1.5832 | 1.5832 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
 | dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.037872 | mV | ss_cold | 0.0011079 | 0.037872 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| adder_reset_residue_mismatch | at most 1 | 0.30966 | mV | ss_cold sample 35 | 0.0096314 | 0.30966 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| integrator 2's gain fitted on the whole modulator's own waveforms, against the block run's | at least -3, at most 3 | 0.13598 | % | tt | 0.13598 | 0.13598 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
+| the adder's x1 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -0.22573 | % | tt | -0.22573 | -0.22573 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
+| the adder's x2 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -1.1346 | % | tt | -1.1346 | -1.1346 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
+| the resonator gain g fitted on the whole modulator, against the block run's | at least -50, at most 50 | -2.276 | % | tt | -2.276 | -2.276 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
+| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.01752 | mV | tt | 0.00055048 | 0.01752 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| adder_reset_residue_mismatch | at most 1 | 0.18206 | mV | ss_cold sample 32 | 0.018906 | 0.18206 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| largest OTA output excursion from vcm in the fitted cycles of the model's block run | at most 0.4 | 0.24276 | V | ff_cold | 0.22768 | 0.24276 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| block_run_swing_mismatch | at most 0.4 | 0.25274 | V | ss_cold sample 18 | 0.22602 | 0.25274 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| largest standard error of a fitted gain (input, each DAC unit, integrator 2, the adder's three) | at most 1 | 0.061608 | % | ss_hot | 0.015408 | 0.061608 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| block_fit_gain_error_mismatch | at most 1 | 0.027824 | % | ss_cold sample 39 | 0.014233 | 0.027824 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| standard error of the fitted resonator gain g | at most 10 | 0.55484 | % | ss_cold | 0.17882 | 0.55484 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| block_fit_resonator_error_mismatch | at most 10 | 0.68328 | % | ss_cold sample 39 | 0.28214 | 0.68328 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| fitted pole of integrator 1, which the OTA's gain holds just under 1 | at least 0.99, at most 1.005 | 1.0005 |  | ff_cold | 0.99842 | 1.0005 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| block_fit_integrator1_pole_mismatch | at least 0.99, at most 1.005 | 0.99887 |  | ss_cold sample 34 | 0.99831 | 0.99887 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| rms residual of integrator 1's fit, every fitted term included | at most 1 | 0.039264 | mV | ss_cold | 0.012374 | 0.039264 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| block_fit_residual_mismatch | at most 1 | 0.047737 | mV | ss_cold sample 39 | 0.019848 | 0.047737 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| share of mismatch samples with no quantizer input beyond its range at -1 dBFS | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
 | time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 0.8125 | 1.1883 | met on the schematic | schematic |
-| worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 3 | mV | tt | 1 | 3 | met on the schematic | schematic |
-| latch rising edge to q, worst comparator and input | at most 1.5 | 1.3807 | ns | ss_cold | 1.3807 | 1.3807 | met on the schematic | schematic |
-| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.542 | ns | ff_cold | 0.542 | 1.5767 | met on the schematic | schematic |
-| ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.3857 | ns | ff_cold | 0.3857 | 0.6563 | met on the schematic | schematic |
-| ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.5004 | ns | ff_cold | 0.5004 | 1.634 | met on the schematic | schematic |
+| worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 5 | mV | ff_cold | 1 | 5 | met on the schematic | schematic |
+| latch rising edge to q, worst comparator and input | at most 1.5 | 0.69488 | ns | ss_cold | 0.69488 | 0.69488 | met on the schematic | schematic |
+| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5423 | ns | ff_cold | 0.5423 | 1.574 | met on the schematic | schematic |
+| ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.3822 | ns | ff_cold | 0.3822 | 0.6563 | met on the schematic | schematic |
+| ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.7487 | ns | ff_cold | 0.7487 | 2.2313 | met on the schematic | schematic |
+| lesser of ph1d's fall after ph1's and ph2d's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.2966 | ns | ff_cold | 0.2966 | 0.7101 | met on the schematic | schematic |
 | input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1388 | % | tt | -0.1388 | -0.1388 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -0.08271 | % | tt | -0.08271 | -0.08271 | met on the schematic | netlist capacitors, integrator 1 extracted |
 | integrator 2's sampling over its integration capacitor (plan 1) | at least -0.5, at most 0.5 | 0 | % | tt | 0 | 0 | met on the schematic | netlist capacitors, integrator 1 extracted |
@@ -123,17 +139,17 @@ here, so the Source column is the one that says what was simulated.
 | dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | routed code-to-select delay of the DWA at the slow corner, which the transistor runs take as 1 ns | at most 1 | 0.705 | ns | tt | 0.705 | 0.705 | met | routed netlist, OpenROAD |
 
-The rows that are not met stand in `signoff/pending` with their best figures and attempts: the
-mismatch yield (36 of 40 samples; the four misses are the samples with the poorest integrator 1 fits),
-the integrator 2 fault that no row sees yet, integrator 1's settling in a configuration whose other
-blocks are not drawn yet, the 0.3 V points at the other corners (a make target,
-`doc/dc_third_corners.rst`), and the CPU time of CI. The design review
-and its coverage are in `doc/design_review.rst`, the design failures met so far in `doc/failures.rst`,
-the CPU time of each bench in `doc/cpu.rst`, the model's longer records in `doc/model_records.rst`, the
-whole modulator's SNDR on transistors beside the model in `doc/transistor_sndr.rst`, and
-the datasheet in `doc/datasheet.rst`. The plot below (`doc/plots/power_run.png`, drawn by
-`doc/plots/power_run.py` from the waveforms of a power run, which needs matplotlib) shows the codes and
-the DWA's selects of the whole modulator at tt with a -1 dBFS sine.
+The stretch row, the model's SNDR at tt, reads 56.98 dB against 58 and is printed as a stretch goal,
+which does not fail the run. What stands in `signoff/pending`: integrator 1's settling in a
+configuration whose other blocks are not drawn yet (met on integrator 1's extraction), the 0.3 V points
+at the corners outside tt (a make target, `doc/dc_third_corners.rst`), the CPU time of CI, and the drawn
+bootstrapped switch's time constant. The design review and its coverage are in `doc/design_review.rst`,
+the design failures met so far in `doc/failures.rst`, the CPU time of each bench in `doc/cpu.rst`, the
+model's longer records in `doc/model_records.rst`, the whole modulator's SNDR on transistors beside the
+model in `doc/transistor_sndr.rst`, and the datasheet in `doc/datasheet.rst`. The plot below
+(`doc/plots/power_run.png`, drawn by `doc/plots/power_run.py` from the waveforms of a power run, which
+needs matplotlib) shows the codes and the DWA's selects of the whole modulator at tt with a -1 dBFS
+sine.
 
 ![Codes and DWA selects of the power run](doc/plots/power_run.png)
 
