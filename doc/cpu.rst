@@ -69,6 +69,19 @@ after a 2-cycle start with a designed stimulus (``modulator/blocks.py``); in the
 load beside them. The project's CI run of commit b31b58c, on its own machine, took 86 minutes in all,
 the spec check 70 and the faults 10.
 
+Speed of the machine
+--------------------
+
+The clean-clone run of commit 7c3fbfc, which changed only documents after d9f0f46, gave the same results
+table, and took 26.8 minutes for ``make check`` and 163 CPU-minutes for the whole of ``.ci/run`` by
+``time``, the spec check 20 minutes and the faults 3. Its CPU table read 71.7 CPU-minutes for the 14
+dc runs (263 to 386 s a run), 59.2 for the 44 model runs (59 to 158 s), 3.3 for the power run and
+142.6 in all. The circuit, benches and runs were the same, so the machine ran about twice as fast: a
+2 us piece of ``benches/transistor_sndr.sp`` at tt, run alone, took 131 s of CPU before the run of
+d9f0f46 and 74 s after the run of 7c3fbfc. The project's CI run of b31b58c, on its own machine, took
+86 minutes. So one run met both budgets and two did not, and ``ci_time`` stays in ``signoff/pending``
+until the budgets hold at the slower speed too.
+
 Where the time goes
 -------------------
 
