@@ -78,9 +78,11 @@ table, and took 26.8 minutes for ``make check`` and 163 CPU-minutes for the whol
 dc runs (263 to 386 s a run), 59.2 for the 44 model runs (59 to 158 s), 3.3 for the power run and
 142.6 in all. The circuit, benches and runs were the same, so the machine ran about twice as fast: a
 2 us piece of ``benches/transistor_sndr.sp`` at tt, run alone, took 131 s of CPU before the run of
-d9f0f46 and 74 s after the run of 7c3fbfc. The project's CI run of b31b58c, on its own machine, took
-86 minutes. So one run met both budgets and two did not, and ``ci_time`` stays in ``signoff/pending``
-until the budgets hold at the slower speed too.
+d9f0f46 and 74 s after the run of 7c3fbfc. The next clean-clone run, of 1a43187, also changed only
+documents, gave the same table again, and took 28.0 minutes for ``make check`` and 176 CPU-minutes for
+``.ci/run``, with 88.6 CPU-minutes of dc runs and 53.2 of model runs. The project's CI run of b31b58c,
+on its own machine, took 86 minutes. So two runs met both budgets and two did not, and ``ci_time``
+stays in ``signoff/pending`` until the budgets hold at the slower speed too.
 
 Where the time goes
 -------------------

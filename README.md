@@ -52,8 +52,8 @@ from the published design are listed under "Changes from the published design" b
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit d9f0f46 (empty HOME, eight
 cores), in which `signoff run signoff/modulator.toml` ended SIGNOFF PASS with every row met, and
-`signoff/integrator1.toml` ended OPEN on its one row in `signoff/pending`; a second clean-clone run, of
-commit 7c3fbfc, which changed only documents, gave the same table. The table is signoff's own
+`signoff/integrator1.toml` ended OPEN on its one row in `signoff/pending`; the clean-clone runs of
+commits 7c3fbfc and 1a43187, which changed only documents, gave the same table. The table is signoff's own
 summary (`spec/table.md` of that run), the worst value over the corners that each row names, and
 `doc/results_table.py` adds the Source column: whether the figure comes from the model, the schematic
 or an extracted layout. Signoff marks a row "on the schematic" whenever a block of its bench is still a
