@@ -354,13 +354,25 @@ def window_samples(window, points):
     return scipy.signal.get_window(names[window], points, fftbins=True)
 
 
+def window_power(record, window="hann"):
+    """Power in each bin of a windowed record."""
+    record = np.asarray(record, dtype=float)
+    return np.abs(np.fft.rfft(record * window_samples(window, record.size))) ** 2
+
+
+def power_dbfs(record):
+    """Hann-windowed power of a record in volts, in dBFS: a full-scale tone reads 0 dBFS in its bin."""
+    weights = window_samples("hann", len(record))
+    power = window_power(record) / (FULL_SCALE_V * weights.sum() / 2) ** 2
+    return 10 * np.log10(np.maximum(power, 1e-30))
+
+
 def band_powers(record, signal_bin=SIGNAL_BIN, band_bins=BAND_BINS, window="hann"):
     """Signal power and the noise power of the band (bins 1 to band_bins), DC and tone out."""
-    record = np.asarray(record, dtype=float)
     spread = WINDOW_SPREAD[window]
     if not spread < signal_bin - spread or signal_bin + spread > band_bins:
         raise ValueError(f"bin {signal_bin} is too near DC or the band edge")
-    power = np.abs(np.fft.rfft(record * window_samples(window, record.size))) ** 2
+    power = window_power(record, window)
     signal = power[signal_bin - spread:signal_bin + spread + 1].sum()
     noise = power[1 + spread:band_bins + 1].sum() - signal
     return float(signal), float(noise)
@@ -436,12 +448,10 @@ def spectrum(blocks, points, level_dbfs):
     band_bins = points // (2 * OSR)
     runs = tone_runs(blocks, level_dbfs, phases=PHASES[:1], points=points, signal_bin=signal_bin)
     record = code_volts(runs[0][0][SETTLE_CYCLES:] - UNITS // 2)
-    # a full-scale tone reads 0 dBFS in its own bin
-    weights = window_samples("hann", points)
-    power = (np.abs(np.fft.rfft(record * weights)) / (FULL_SCALE_V * weights.sum() / 2)) ** 2
+    power = power_dbfs(record)
     return {
         "frequency_hz": np.arange(power.size) * CLOCK_HZ / points,
-        "power_dbfs": 10 * np.log10(np.maximum(power, 1e-30)),
+        "power_dbfs": power,
         "signal_bin": signal_bin,
         "sndr_db": sndr_db(record, signal_bin, band_bins),
     }

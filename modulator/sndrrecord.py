@@ -1,12 +1,14 @@
 """Transistor SNDR record: the whole modulator on transistors beside the model, corner by corner.
 
-Usage: python3 -m modulator.sndrrecord FOLDER CORNER...  (make transistor-sndr, outside CI)
+Usage: python3 -m modulator.sndrrecord run|summary FOLDER CORNER...  (make transistor-sndr,
+outside CI)
 
 For each corner, FOLDER/CORNER/model holds a signoff run of the model bench at that corner: its
 kit header, the cells' netlist, its .spiceinit and the block figures (blocks.json) measured at
 that corner. Every corner and phase of benches/transistor_sndr.sp then runs on that same header
 and netlist, all side by side and one thread each, and the model runs the same record on the
-block figures. FOLDER/record.json holds the figures and each run's CPU time.
+block figures. The run step writes how each run ended into FOLDER/runs.json, and the summary step
+writes the figures and each run's CPU time into FOLDER/record.json.
 """
 
 import json
@@ -74,17 +76,13 @@ def sndr_db(powers):
 
 
 def spectrum_dbfs(codes):
-    """Hann-windowed power of a record in dBFS: a full-scale tone reads 0 dBFS in its bin."""
-    weights = model.window_samples("hann", len(codes))
-    scale = model.FULL_SCALE_V * weights.sum() / 2
-    power = (np.abs(np.fft.rfft(measure.code_volts(codes) * weights)) / scale) ** 2
-    return 10 * np.log10(np.maximum(power, 1e-30))
+    """Hann-windowed power of a record of codes in dBFS."""
+    return model.power_dbfs(measure.code_volts(codes))
 
 
 def harmonics_dbc(codes):
     """Power of each in-band harmonic against the tone, its bin and the two beside it summed."""
-    power = np.abs(np.fft.rfft(measure.code_volts(codes) * model.window_samples("hann", len(codes))))
-    power = power ** 2
+    power = model.window_power(measure.code_volts(codes))
     signal = power[SIGNAL_BIN - 1:SIGNAL_BIN + 2].sum()
     return {order: 10 * math.log10(power[order * SIGNAL_BIN - 1:order * SIGNAL_BIN + 2].sum() / signal)
             for order in HARMONICS}
