@@ -58,6 +58,4 @@ xrunp bun ph1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 
 cw_cmfb cmfb vss 5f
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f
-cw_vp vp vss 15f
-cw_vn vn vss 15f
 .ends adder

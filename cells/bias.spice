@@ -48,10 +48,4 @@ xmkp pbias kickp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * decoupling, PMOS gates to vdda
 xcpb pbias vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcpc pcas vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* wire estimate
-cw_nbias nbias vss 20f
-cw_ncas ncas vss 20f
-cw_pbias pbias vss 20f
-cw_pcas pcas vss 20f
 .ends bias

@@ -32,6 +32,4 @@ xscnp botn ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87
 cw_cmfb cmfb vss 5f
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
-cw_x2p x2p vss 15f
-cw_x2n x2n vss 15f
 .ends integrator2

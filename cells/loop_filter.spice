@@ -20,4 +20,14 @@ xint2 x1p x1n ph1 ph1b ph2 ph2b ph1d ph2d ph2db vcm vcmi x2p x2n
 xadder x1p x1n x2p x2n vinp vinn ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
 + vcm vcmi vp vn nbias ncas pbias pcas vdda vss adder
 
+* wires between the blocks, estimated until the top level is drawn
+cw_x2p x2p vss 15f
+cw_x2n x2n vss 15f
+cw_vp vp vss 15f
+cw_vn vn vss 15f
+cw_nbias nbias vss 20f
+cw_ncas ncas vss 20f
+cw_pbias pbias vss 20f
+cw_pcas pcas vss 20f
+
 .ends loop_filter
