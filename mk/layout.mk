@@ -1,20 +1,25 @@
-# Drawn first integrator: Magic scripts to .mag and GDS (the GDS is never committed)
+# Drawn blocks: Magic scripts to GDS (the GDS is never committed)
 
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
+DRAWN := ota1 integrator1
 
 .PHONY: layout
 
-layout: $(LAYOUT_BUILD)/integrator1.gds
+layout: $(DRAWN:%=$(LAYOUT_BUILD)/%.gds)
 
-# Magic writes its cells into the working folder, so each script runs inside build/layout
-$(LAYOUT_BUILD)/ota1.gds: layout/ota1.tcl
-	@mkdir -p $(LAYOUT_BUILD)
-	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota1.tcl < /dev/null > ota1.log 2>&1 || { tail -20 ota1.log; exit 1; }
-	test -s $@
+# subcells that a block reads from their GDS
+$(LAYOUT_BUILD)/integrator1.gds: $(LAYOUT_BUILD)/ota1.gds
 
-$(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.tcl $(LAYOUT_BUILD)/ota1.gds
-	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator1.tcl < /dev/null > integrator1.log 2>&1 || { tail -20 integrator1.log; exit 1; }
+# Magic writes a block's cells into its working folder, and the device generator may give two
+# scripts the same cell name, so every script runs in a folder of its own with copies of the
+# subcells' GDS.
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl $(wildcard layout/fingers.tcl layout/tracks.tcl)
+	rm -rf $(LAYOUT_BUILD)/$*
+	mkdir -p $(LAYOUT_BUILD)/$*
+	$(if $(filter %.gds,$^),cp $(filter %.gds,$^) $(LAYOUT_BUILD)/$*/)
+	cd $(LAYOUT_BUILD)/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	mv $(LAYOUT_BUILD)/$*/$*.gds $@
 	test -s $@
