@@ -21,7 +21,7 @@ vph2 ph2 0 {on2}
 vph2b ph2b 0 {on1}
 
 xbias ibias nbias ncas pbias pcas vdda vss bias
-xota gp gn x2p x2n cmfo nbias ncas pbias pcas vdda vss ota_integrator size=0.5
+xota gp gn x2p x2n cmfo nbias ncas pbias pcas vdda vss ota2
 xcmfb x2p x2n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * differential break at the OTA gates (double injection)

@@ -70,7 +70,7 @@ rvcm2 vcm2_source vcm2 10
 ib2 vdda ibias2 10u
 rib2 vdda ibias2 1meg
 xbias2 ibias2 nbias2 ncas2 pbias2 pcas2 vdda 0 bias
-xota2 sum2p sum2n x2n x2p cm2 nbias2 ncas2 pbias2 pcas2 vdda 0 ota_integrator size=0.5
+xota2 sum2p sum2n x2n x2p cm2 nbias2 ncas2 pbias2 pcas2 vdda 0 ota2
 xcmfb2 x2p x2n cm2 vcm2 pbias2 pcas2 ph1 ph1b ph2 ph2b vdda 0 cmfb
 xci2p sum2p x2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xci2n sum2n x2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25

@@ -25,7 +25,7 @@ bcm cmfb 0 v = v(nbias) + 100*((v(outp) + v(outn))/2 - v(vcm))
 xota1 in1p in1n o1p o1n cm1 nbias ncas pbias pcas vdda vss ota1
 xloop1 o1p o1n in1p in1n cm1 vcm vcmi nbias rest_loop
 
-xota2 in2p in2n o2p o2n cm2 nbias ncas pbias pcas vdda vss ota_integrator size=0.5
+xota2 in2p in2n o2p o2n cm2 nbias ncas pbias pcas vdda vss ota2
 xloop2 o2p o2n in2p in2n cm2 vcm vcmi nbias rest_loop
 
 xotaa inap inan oap oan cma nbias ncas pbias pcas vdda vss ota_adder
@@ -81,7 +81,7 @@ xpp topp load_gate vdda vdda vdsat_pfet w=200 l=1 nf=10
 xpn topn load_gate vdda vdda vdsat_pfet w=200 l=1 nf=10
 .ends ota1_margins
 
-* Sizes follow ota_integrator.
+* Sizes follow ota2.
 .subckt integrator_margins inp inn outp outn cmfb tail0 tail foldp foldn topp topn
 + nbias ncas pbias pcas vdda vss size=1
 xt tail0 pbias vdda vdda vdsat_pfet w={320*size} l=2 nf=16

@@ -3,8 +3,7 @@
 + nbias ncas pbias pcas vdda vss
 
 * OTA and common-mode loop
-* half the first OTA: its errors are shaped by the first integrator
-xota sump sumn x2n x2p cmfb nbias ncas pbias pcas vdda vss ota_integrator size=0.5
+xota sump sumn x2n x2p cmfb nbias ncas pbias pcas vdda vss ota2
 xcmfb x2p x2n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * unit gain: 0.3 pF sampled and integrated, its noise is shaped by the first integrator

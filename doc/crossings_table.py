@@ -21,9 +21,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NOT_RUN = ["dc", "power", "dwa_cosim"]
 BLOCKS = {
     "loop1": "bias, ota1 and cmfb",
-    "loop2": "ota_integrator",
+    "loop2": "ota2",
     "loop_adder": "ota_adder",
-    "ota_op": "headroom of ota1, ota_integrator and ota_adder",
+    "ota_op": "headroom of ota1, ota2 and ota_adder",
     "switch": "switch_boot",
     "quantizer": "comparator and ladder",
     "clocks": "clock_phases",

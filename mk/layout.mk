@@ -12,6 +12,8 @@ layout: $(DRAWN:%=$(LAYOUT_BUILD)/%.gds)
 
 # subcells that a block reads from their GDS
 $(LAYOUT_BUILD)/integrator1.gds: $(LAYOUT_BUILD)/ota1.gds
+$(LAYOUT_BUILD)/integrator2.gds: $(LAYOUT_BUILD)/ota2.gds
+$(LAYOUT_BUILD)/adder.gds: $(LAYOUT_BUILD)/ota_adder.gds
 
 # Magic writes a block's cells into its working folder, and the device generator may give two
 # scripts the same cell name, so every script runs in a folder of its own with copies of the

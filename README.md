@@ -32,7 +32,7 @@ from the published design are listed under "Changes from the published design" b
 |---|---|---|
 | bias | cells/bias.spice | cascode mirror from the bench's 10 uA to every tail and sink, cascode gates from device replicas |
 | ota1 | cells/ota1.spice, layout/ota1.tcl | integrator 1's PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail, drawn as its own cell |
-| ota_integrator | cells/ota_integrator.spice | the same OTA with a size parameter, used by integrator 2 at half size |
+| ota2 | cells/ota2.spice | integrator 2's folded-cascode OTA, at a third of OTA1's current |
 | ota_adder | cells/ota_adder.spice | smaller folded cascode for the adder |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback with its own refresh reference |
 | switch_boot | cells/switch_boot.spice | bootstrapped NMOS switch for every node that carries the signal |
