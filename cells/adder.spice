@@ -7,9 +7,15 @@ xota sump sumn vp vn cmfb nbias ncas pbias pcas vdda vss ota_adder
 xcmfb vp vn cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * feedback, 406 fF
-* Every branch is sized on the kit's 2 fF/um2 times (w + 0.15)(l + 0.15), with no perimeter term.
-xcfp sump vn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xcfn sumn vp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* Each branch is two capacitors of its own size rather than a count of units, because 0.503 of Cf
+* needs over a hundred units. The eight pairs fill a 4 x 4 common-centroid array with a ring of
+* dummies. The kit gives 2 fF/um2 times (w + 0.15)(l + 0.15), and the drawn array adds 27.4 fF
+* between the plates of Cf, 12.5 fF on the x1 branch, 5.4 fF on the x2 branch and 14.0 fF on the
+* input branch. Sized on those sums, the extraction gives 0.5031, 0.2081 and 0.4997 of Cf.
+xcfp0 sump vn sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcfp1 sump vn sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcfn0 sumn vp sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcfn1 sumn vp sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
 
 * reset in phase 2
 * summing nodes to vcmi and the outputs shorted, so Cf holds no differential charge
@@ -24,8 +30,10 @@ xsshn vn vp ph2 vdda vss switch_boot wmain=8
 
 * x1 branch, a1 / e = 0.503 of Cf
 * Top plates stay on the summing node, so only the bottom plates switch.
-xca1p sump b1p sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
-xca1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w=9.96 l=9.96
+xca1p0 sump b1p sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
+xca1p1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
+xca1n0 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
+xca1n1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
 xs1p x1p b1p ph1d vdda vss switch_boot wmain=1
 xs1n x1n b1n ph1d vdda vss switch_boot wmain=1
 xr1pn b1p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -34,8 +42,11 @@ xr1nn b1n ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd
 xr1np b1n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * x2 branch, a2 / e = 0.208 of Cf
-xca2p sump b2p sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
-xca2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
+* One capacitor of each size, because a 0.01 um step is 0.4% of this branch.
+xca2p0 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
+xca2p1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xca2n0 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
+xca2n1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 xs2p x2p b2p ph1d vdda vss switch_boot wmain=0.5
 xs2n x2n b2n ph1d vdda vss switch_boot wmain=0.5
 xr2pn b2p ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -45,8 +56,10 @@ xr2np b2n ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.4
 
 * input branch, 1 / e = 0.5 of Cf
 * The input is sampled in phase 2 and released to vcm in phase 1, which inverts it, so the sides are crossed.
-xcup sump bup sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
-xcun sumn bun sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
+xcup0 sump bup sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
+xcup1 sump bup sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
+xcun0 sumn bun sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
+xcun1 sumn bun sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
 xsup vinn bup ph2d vdda vss switch_boot wmain=1
 xsun vinp bun ph2d vdda vss switch_boot wmain=1
 xrupn bup ph1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -54,8 +67,4 @@ xrupp bup ph1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 
 xrunn bun ph1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrunp bun ph1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire estimate, the CMFB's own node included, since the drawn integrator 1 shares that cell
-cw_cmfb cmfb vss 5f
-cw_sump sump vss 8f
-cw_sumn sumn vss 8f
 .ends adder

@@ -7,10 +7,23 @@ xota sump sumn x2n x2p cmfb nbias ncas pbias pcas vdda vss ota2
 xcmfb x2p x2n cmfb vcm pbias pcas ph1 ph1b ph2 ph2b vdda vss cmfb
 
 * unit gain: 0.3 pF sampled and integrated, its noise is shaped by the first integrator
-xcip sump x2p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcin sumn x2n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+* Four 75 fF units a capacitor in a common-centroid array, so the gain stays 1 with the wiring
+xcip0 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcip1 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcip2 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcip3 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcin0 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcin1 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcin2 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcin3 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsp0 topp botp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsp2 topp botp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsp3 topp botp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsn0 topn botn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsn1 topn botn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsn2 topn botn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcsn3 topn botn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 
 * top plates
 xstopp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,8 +40,4 @@ xscpp botp ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87
 xscnn botn ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xscnp botn ph2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire estimate, the CMFB's own node included, since the drawn integrator 1 shares that cell
-cw_cmfb cmfb vss 5f
-cw_sump sump vss 5f
-cw_sumn sumn vss 5f
 .ends integrator2

@@ -26,10 +26,4 @@ xmpcn outn pcas topn vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=1
 xmpp topp pbias vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=2 nf=8 ad=7.25 as=9.06 pd=51.15 ps=63.95
 xmpn topn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=2 nf=8 ad=7.25 as=9.06 pd=51.15 ps=63.95
 
-* wire estimate
-cw_tail tail vss 10f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
 .ends ota2

@@ -8,8 +8,9 @@ xmt tail0 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=2 nf=16 ad=29 as=32.62
 xmtc tail pcas tail0 vdda sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 
 * input pair, lvt so that the tail keeps its headroom with the inputs at 0.3 V
-xmip foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5 nf=8 ad=9.062 as=11.328 pd=64.82 ps=81.02
-xmin foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5 nf=8 ad=9.062 as=11.328 pd=64.82 ps=81.02
+* 62.4 um, so that each of the 8 fingers is 7.8 um on the 5 nm grid
+xmip foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=62.4 l=0.5 nf=8 ad=9.048 as=11.31 pd=64.72 ps=80.9
+xmin foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=62.4 l=0.5 nf=8 ad=9.048 as=11.31 pd=64.72 ps=80.9
 
 * folding sinks, 162 uA a side, 20% of it steered by the common-mode loop
 xmsp foldp nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=16 ad=18.85 as=21.206 pd=134.64 ps=151.47
@@ -23,14 +24,8 @@ xmncn outn ncas foldn vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=8 ad=3.625 as=4.
 xmpcp outp pcas topp vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 xmpcn outn pcas topn vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 
-* PMOS loads, 62 uA a side
-xmpp topp pbias vdda vdda sky130_fd_pr__pfet_01v8 w=62.5 l=2 nf=8 ad=9.062 as=11.328 pd=64.82 ps=81.02
-xmpn topn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=62.5 l=2 nf=8 ad=9.062 as=11.328 pd=64.82 ps=81.02
+* PMOS loads, 62 uA a side, 7.8 um fingers for the same reason
+xmpp topp pbias vdda vdda sky130_fd_pr__pfet_01v8 w=62.4 l=2 nf=8 ad=9.048 as=11.31 pd=64.72 ps=80.9
+xmpn topn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=62.4 l=2 nf=8 ad=9.048 as=11.31 pd=64.72 ps=80.9
 
-* wire estimate
-cw_tail tail vss 7f
-cw_foldp foldp vss 4f
-cw_foldn foldn vss 4f
-cw_outp outp vss 7f
-cw_outn outn vss 7f
 .ends ota_adder

@@ -4,7 +4,9 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
-DRAWN := ota1 integrator1
+DRAWN := ota1 integrator1 ota2 ota_adder integrator2 adder
+# procedures and floorplans that several block scripts source
+SHARED := $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 
 .PHONY: layout
 
@@ -18,7 +20,7 @@ $(LAYOUT_BUILD)/adder.gds: $(LAYOUT_BUILD)/ota_adder.gds
 # Magic writes a block's cells into its working folder, and the device generator may give two
 # scripts the same cell name, so every script runs in a folder of its own with copies of the
 # subcells' GDS.
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl $(wildcard layout/fingers.tcl layout/tracks.tcl)
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl $(SHARED)
 	rm -rf $(LAYOUT_BUILD)/$*
 	mkdir -p $(LAYOUT_BUILD)/$*
 	$(if $(filter %.gds,$^),cp $(filter %.gds,$^) $(LAYOUT_BUILD)/$*/)
