@@ -582,3 +582,63 @@ Mismatch samples with poor integrator 1 fits
    Whether the fit or integrator 1 is at fault is still not found. The row stands in
    ``signoff/pending``, and the fit is to be rebuilt with a stimulus designed for its coefficients and
    a standard error for each (design review, R21).
+
+Drawn analog core
+-----------------
+
+Bias mirrors re-fingered into another model bin
+   A first drawing of the bias split every mirror device into 2 um fingers, so that the devices of a
+   mirror could be interleaved. nbias then settled 14 mV and pbias 35 mV higher, loop2 found no unity
+   crossing because both outputs sat near 0.12 V with the common-mode sinks off (signoff sim, loop2,
+   tt), and a whole-modulator run at ss_hot and +0.3 V never started (startup_cycles 144, signoff sim,
+   dc, ss_hot). The kit's transistor models are binned by finger width, and for l = 2 um the bins break
+   at 2, 3, 5 and 7 um, so 2 um fingers took other parameters than the committed 10 to 24 um ones.
+   Fix: the bias is drawn at its committed finger widths, and a device is split only where each finger
+   stays in its bin.
+
+Adder OTA's fingers off the grid
+   62.5 um in 8 fingers gives 7.8125 um fingers, which are off the 5 nm grid. A first drawing used 20
+   and 10 fingers (3.125 and 6.25 um), which puts the input pair and the loads in other model bins than
+   the schematic. Fix: the input pair and the loads are 62.4 um in 8 fingers of 7.8 um, 0.16% narrower.
+
+Shorted ports in the bias's first drawing
+   The first run of signoff/bias.toml found ibias shorted to nbias, 40 met1 spacing notches and four
+   met1 minimum-area errors. The two resistor stubs rose at the same x, the jogs were narrower than
+   their via pads, and the unused gate contacts of the 0.15 um devices were too small. Fix: the nbias
+   stub moved over, the jogs take the full pad height, and those contacts were enlarged.
+
+Integrator 2's gain 0.43% low on its first extraction
+   The first drawing gave 0.9957 (signoff extract on a scratch configuration, then the coefficients
+   bench's reading of that netlist). The positive side had 1.1 fF more wiring between sump and x2p than
+   between its sampling plates, the negative side 0.3 fF more, because in every channel the positive
+   net's track lay below the negative one's, so the two halves reached their tracks differently.
+   Mirroring the right-half units and swapping track pairs on alternate rows made the sides equal but
+   left the integration units 2.6 fF short of the sampling units (+0.82%). Fix: every net has a spine
+   on both sides of the array and the two sides share each channel track, which gives 1.00089 on both
+   sides with identical units.
+
+Adder coefficients up to 1.5% off on its first extraction
+   The first drawing gave a1/e -0.47%, a2/e +0.43% and 1/e +1.5%, with the sides 0.35 to 0.4% apart
+   on the x1 and input branches (same method). The array adds 27.4 fF between the plates of Cf, 12.5 fF
+   on the x1 branch, 5.4 fF on the x2 branch and 14.0 fF on the input branch, and the stacked positive
+   and negative tracks moved the asymmetry from one branch to another when their order was swapped.
+   Fix: shared channel tracks with spines on both sides (the sides then agree within 0.06%), and the
+   branches sized on the extracted sums (7.02, 4.46 and 4.45, and 6.97 um), which gives 0.5031, 0.2081
+   and 0.4997 of Cf (signoff sim, coefficients, tt).
+
+DAC units 1.3% apart on integrator 1's extraction
+   The four units of a side measured 269.8, 272.5, 273.4 and 270.5 fF between bottom and top plate with
+   their wiring (coefficients bench, dac_unit_spread_pct 1.308%, tt), against about 0.04% of random
+   MIM mismatch at this size. The bottom-plate spines of units 1 and 2 ran beside the top-plate spine
+   over the array's whole height, and the channels ran top-plate, summing-node and x1 wires beside the
+   bottom-plate wires over lengths that followed each unit's column. Fix: top plates leave upwards into
+   the channel above their row and bottom plates downwards into tracks between vss shields that cross
+   the array, and the DAC units' spines are outermost between vss spines, so every bottom-plate wire
+   crosses the top-plate, summing-node and x1 spines once. The spread fell to 0.0595%.
+
+Input gain 0.52% low after the first shielding pass
+   The units lost about 2 fF each of coupling to the top plate, while the integrating branch kept about
+   5 fF of x1-to-summing-node wiring where those tracks ran side by side in a channel (coefficients
+   bench, tt). Fix: x1p and x1n also leave downwards between shields, which gives +0.134%. The
+   integrating capacitance then fell from 1087 to 1078 fF, which put g 0.77% high, so the resonator was
+   retrimmed to 2.41 by 2.40 um (-0.040%).

@@ -122,6 +122,24 @@ def side(subckts, p, n):
     }
 
 
+def unit_spread(text):
+    """Integrator 1's DAC units, bottom plate to top plate with their wiring: the worse side's
+    (largest - smallest) / mean in %."""
+    first = read_subckts(text).get("integrator1")
+    if first is None:
+        raise MeasurementError("the netlist has no single subcircuit integrator1")
+    spreads = []
+    for p in "pn":
+        units = []
+        for unit in range(4):
+            value = branch(first, f"top{p}", f"bot{p}{unit}")
+            if value <= 0:
+                raise MeasurementError(f"DAC unit bot{p}{unit}: no capacitor found")
+            units.append(value)
+        spreads.append(100 * (max(units) - min(units)) / (sum(units) / len(units)))
+    return max(spreads)
+
+
 def coefficients(text):
     """Each coefficient from the side that lies further from the plan."""
     subckts = read_subckts(text)
@@ -139,6 +157,7 @@ def main():
     for name, value in coefficients(text).items():
         print(f"{name} = {value:.6g}")
         print(f"{name}_error_pct = {100 * (value / PLAN[name] - 1):.4g}")
+    print(f"dac_unit_spread_pct = {unit_spread(text):.4g}")
 
 
 if __name__ == "__main__":

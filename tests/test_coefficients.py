@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from modulator.coefficients import branch, coefficients, read_subckts, spice_number
+from modulator.coefficients import branch, coefficients, read_subckts, spice_number, unit_spread
 from modulator.measure import MeasurementError
 
 CASE = (Path(__file__).parent / "cases" / "coefficients.spice").read_text()
@@ -71,3 +71,38 @@ def test_numbers_with_suffixes():
     assert spice_number("10f") == pytest.approx(1e-14)
     assert spice_number("1.5meg") == pytest.approx(1.5e6)
     assert spice_number("2.55e-6") == pytest.approx(2.55e-6)
+
+
+UNITS = """* integrator 1's DAC units with their bottom-plate wiring
+.subckt integrator1 topp topn
+xcup0 topp botp0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcup1 topp botp1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcup2 topp botp2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcup3 topp botp3 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcun0 topn botn0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcun1 topn botn1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcun2 topn botn2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcun3 topn botn3 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+cw0 botp0 topp 12f
+cw1 topp botp1 12f
+cw2 botp2 topp 12f
+cw3 botp3 topp 15f
+cw4 botp3 sump 5f
+cw5 botn0 topn 12f
+cw6 botn1 topn 13f
+cw7 botn2 topn 12f
+cw8 botn3 topn 12f
+.ends integrator1
+"""
+
+
+def test_unit_spread_of_the_worse_side():
+    unit = mim(11.2, 11.2)
+    mean = (4 * unit + 51e-15) / 4
+    assert unit_spread(UNITS) == pytest.approx(100 * 3e-15 / mean)
+    assert unit_spread(UNITS) == pytest.approx(1.11, abs=0.01)
+
+
+def test_unit_spread_needs_every_unit():
+    with pytest.raises(MeasurementError, match="botn2"):
+        unit_spread(UNITS.replace("topn botn2", "topn floating").replace("botn2 topn", "floating topn"))
