@@ -8,9 +8,17 @@ DRAWN := ota1 integrator1 ota2 ota_adder integrator2 adder
 # procedures and floorplans that several block scripts source
 SHARED := $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 
-.PHONY: layout
+.PHONY: layout extract
 
 layout: $(DRAWN:%=$(LAYOUT_BUILD)/%.gds)
+
+# Every drawn block is simulated from its extraction with each transistor's fingers merged into one
+# instance (modulator/fingers.py); the configurations name these netlists in their extracted keys.
+extract: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: $(LAYOUT_BUILD)/%.gds $(wildcard cells/*.spice) layout/extract.toml modulator/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m modulator.fingers build/extracted/$*.spice $@
 
 # subcells that a block reads from their GDS
 $(LAYOUT_BUILD)/integrator1.gds: $(LAYOUT_BUILD)/ota1.gds
