@@ -246,7 +246,9 @@ way, with short runs in a separate clone.
      - The drawn DAC units' bottom-plate wiring adds 12.2 to 15.7 fF, a 1.3% systematic spread.
      - minor
      - Route every unit's bottom-plate stub alike and shield it, with a row on the units' spread.
-     - Not built yet.
+     - Top plates leave upwards and bottom plates downwards between vss shields, and the
+       ``dac_unit_spread`` row holds the units' extracted spread at 0.2%: 0.0595% on the drawing of
+       7da8048, from 1.308% before (signoff sim, coefficients, tt).
    * - R24
      - ph2d falls 65 ps after ph2 at ff_cold, so the top-plate switch's charge is not independent of
        the signal.
@@ -303,7 +305,11 @@ The plan's change after R20 to R25 was read the same way before it was built.
      - A settling bench with bench gates drops the DAC drivers' 0.4 ns.
      - medium
      - The clocks bench measures the drivers, and the drawn-block settling deck delays its gates by that.
-     - Not built yet. It belongs to the settling bench on drawn blocks.
+     - The clocks bench drives the DAC drivers into integrator 1's switch gates and prints their delay
+       from ph2dac and their edges: 0.48 and 0.39 ns (NMOS and PMOS gates) at ss_hot and 0.56 and 0.46
+       ns at ss_cold, with edges of 0.10 to 0.12 ns (signoff sim, clocks). ``benches/settling_drawn.sp``
+       delays its gates by the larger of the two corners at both, and gave 20.65 ns at ss_hot with the
+       schematic bias, against 20.84 ns for the real chain in ``benches/settling.sp``.
    * - R30
      - Zero overloads in every sample passes or fails on the seed.
      - medium
@@ -322,7 +328,8 @@ Findings from the block work, not acted on yet
 ----------------------------------------------
 
 These were found while the comparator, the clock generator and the bootstrapped switch were reworked
-for the loop as wired, in scratch runs of those blocks, and no row or test covers them yet.
+for the loop as wired, and while the analog core was drawn, in scratch runs of those blocks. No row or
+test covers them yet.
 
 - A 1 um xmgate would bring the drawn bootstrapped switch inside switch_tau (1.34 ns against 1.84 ns at
   ss_cold), but at turn-off in mismatch sample 16 it held top on boot and left top at 1.07 V through
@@ -339,3 +346,14 @@ for the loop as wired, in scratch runs of those blocks, and no row or test cover
   drives each comparator on its own, so it does not see that shift; the whole-modulator runs do.
 - ph2d's rising edge now comes up to 0.9 ns after ph2, which takes that time from integrator 2's and the
   adder's settling. Only the dc points and the power run at tt have run with it.
+- ``benches/loop2.sp`` and ``benches/loop_adder.sp`` keep copies of the capacitors as they were before
+  integrator 2 and the adder were drawn (12.25 um units, and 14.1, 9.96, 6.35 and 9.93 um branches), and
+  none of the drawn summing nodes' wiring (84 fF on integrator 2's, 139 fF on the adder's). The drawn
+  blocks' own rows (``ota2_loop``, ``ota_adder_loop``) put ideal capacitors of the drawn values around
+  the extracted OTA instead, and read 15 and 6 degrees lower than the copies at tt, because ideal
+  switches drop the lead of the switch resistance.
+- On their extractions, integrator 2 settles to 0.5% in 18.0 ns of its 23.1 ns phase and the adder in
+  18.5 of 23.3 ns at ss_hot, against 9.5 and 8.6 ns on the schematics at tt, because the drawn summing
+  nodes carry far more wiring than their 5 and 8 fF estimates (scratch step decks of each block). The
+  adder draws 0.85 mW at ff_cold, over its 0.8 mW share of the power plan, and the bias 0.50 to 0.67
+  mW against its 0.2 mW share; the analog power row (6 mW) is met at tt with 3.6 mW.
