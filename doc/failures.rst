@@ -642,3 +642,26 @@ Input gain 0.52% low after the first shielding pass
    bench, tt). Fix: x1p and x1n also leave downwards between shields, which gives +0.134%. The
    integrating capacitance then fell from 1087 to 1078 fF, which put g 0.77% high, so the resonator was
    retrimmed to 2.41 by 2.40 um (-0.040%).
+
+Bias devices split inside their model bin
+   Drawn as two fingers of 10 um, xmnf moved ncas by +7.7 mV at ss_hot, and xmnt as three of 8 um by
+   +2.7 mV (scratch deck of the bias). The models' width terms still change inside a bin. Fix: both
+   stand whole in the drawing, and only xmnfc is split (32 um as two of 16 um, like xmpc).
+
+Bias start-up of 15 cycles at ss_hot
+   In the whole modulator at ss_hot and +0.3 V the bias lines settled last, ncas at cycle 14 and pcas at
+   15 (signoff sim, dc, ss_hot). The nbias kick was an NMOS follower, which ran out of headroom near
+   0.55 V at 1.62 V and left the last 0.1 V to the 10 uA, and while nbias was low the 120 uA sinks were
+   weak, so pbias and pcas slewed slowly. A weaker detector on the follower gave 13 cycles on the
+   schematic but 14 with the first drawing's extraction, because the detector's wiring delayed the
+   flip. Extra kicks on pcas or ncas made it slower, since pcas then undershoots and climbs back only
+   through the triode replica. Wider ncas branch devices moved ncas by 10 to 18 mV. Fix: a 16 by 0.5 um
+   PMOS pulls nbias up until an inverter after the detector turns it off, and the ncas branch is doubled
+   with m = 2, which keeps its operating point. The modulator then starts in 10 to 11 cycles at tt,
+   ss_hot and ss_cold (signoff sim, dc, +0.3 V), and the bias alone in 478 to 637 ns on its extraction
+   (signoff run signoff/bias.toml).
+
+Bias resistor open at the row's edge
+   Drawn on the device row's bottom edge, the resistor's ibias head came out unconnected in LVS (signoff
+   run signoff/bias.toml). A met1 jog off the head did not help, and the cause was not found. Fix: the
+   resistor stands 3 um higher.

@@ -4,7 +4,7 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
-DRAWN := ota1 integrator1 ota2 ota_adder integrator2 adder
+DRAWN := ota1 integrator1 bias ota2 ota_adder integrator2 adder
 # procedures and floorplans that several block scripts source
 SHARED := $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 PIXELS = 900
-DRAWN = ("ota1", "integrator1", "ota2", "ota_adder", "integrator2", "adder")
+DRAWN = ("ota1", "integrator1", "bias", "ota2", "ota_adder", "integrator2", "adder")
 
 
 def draw(gds):

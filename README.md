@@ -30,15 +30,15 @@ from the published design are listed under "Changes from the published design" b
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | cascode mirror from the bench's 10 uA to every tail and sink, cascode gates from device replicas |
+| bias | cells/bias.spice, layout/bias.tcl | cascode mirror from the bench's 10 uA to every tail and sink, cascode gates from device replicas; drawn |
 | ota1 | cells/ota1.spice, layout/ota1.tcl | integrator 1's PMOS-input (pfet_01v8_lvt) folded cascode with cascoded tail, drawn as its own cell |
-| ota2 | cells/ota2.spice | integrator 2's folded-cascode OTA, at a third of OTA1's current |
-| ota_adder | cells/ota_adder.spice | smaller folded cascode for the adder |
+| ota2 | cells/ota2.spice, layout/ota2.tcl | integrator 2's folded-cascode OTA, at a third of OTA1's current; drawn as its own cell |
+| ota_adder | cells/ota_adder.spice, layout/ota_adder.tcl | smaller folded cascode for the adder; drawn as its own cell |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback with its own refresh reference |
 | switch_boot | cells/switch_boot.spice | bootstrapped NMOS switch for every node that carries the signal |
 | integrator1 | cells/integrator1.spice, layout/integrator1.tcl | OTA1, four 0.25 pF units per side that sample the input and take the DAC reference, four more units per side as integration capacitors, resonator; drawn |
-| integrator2 | cells/integrator2.spice | OTA2, 0.3 pF sampling and integration capacitors |
-| adder | cells/adder.spice | feed-forward adder on ota_adder, reset in phase 2 |
+| integrator2 | cells/integrator2.spice, layout/integrator2.tcl | OTA2, 0.3 pF sampling and integration capacitors; drawn |
+| adder | cells/adder.spice, layout/adder.tcl | feed-forward adder on ota_adder, reset in phase 2; drawn |
 | loop_filter | cells/loop_filter.spice | integrator 1, integrator 2 and the adder wired once (included by the decks and the model's block runs) |
 | ladder | cells/ladder.spice | res_high_po ladder, 5:2:2:2:5 between vrefp and vrefn |
 | comparator | cells/comparator.spice | coupling capacitors, preamplifier reset to the crossed ladder taps, StrongARM and SR latch |
@@ -167,7 +167,8 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | Command | What it does |
 |---|---|
 | `make` | builds the DWA's co-simulation image and the layouts, then runs the model bench and the whole modulator (the power bench) at typical |
-| `make layout` | draws OTA1 and integrator 1 in Magic and writes their GDS under `build/layout` |
+| `make layout` | draws the analog core in Magic (OTA1, integrator 1, the bias, OTA2, integrator 2, the adder's OTA and the adder) and writes their GDS under `build/layout` |
+| `make extract` | extracts every drawn block through `signoff extract` and merges each transistor's fingers into one instance (`modulator/fingers.py`), into the netlists under `build/merged` that the configurations simulate |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the four crossing corners and writes `doc/crossings.rst` (not in CI) |
 | `make dwa-flow` | takes the DWA through the stock OpenROAD flow on sky130hd at its slow and fast corners (`flow/dwa.sh`) |
@@ -177,6 +178,10 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 `signoff/modulator.toml` holds the benches and includes the locked limits in
-`signoff/modulator.limits.toml`. `signoff/integrator1.toml` judges the drawn integrator 1 (DRC, LVS and
-extraction) and includes `signoff/integrator1.limits.toml`. The documents under `doc/` cover the design
+`signoff/modulator.limits.toml`, and simulates every drawn block from its extraction.
+`signoff/integrator1.toml` judges the drawn integrator 1 (DRC, LVS and extraction) and its settling on a
+bench where every block is drawn, and includes `signoff/integrator1.limits.toml`. `signoff/bias.toml`,
+`signoff/integrator2.toml` and `signoff/adder.toml` judge the other drawn blocks, each with one row on
+the block alone (the bias's start-up, and the phase margin of OTA2 and of the adder's OTA), and share
+the specification's corners in `signoff/block.limits.toml`. The documents under `doc/` cover the design
 review, the design failures met so far, the crossing corners and the CPU time of each bench.
