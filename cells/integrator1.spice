@@ -29,8 +29,6 @@ xssumn topn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * unit capacitors, 0.25 pF for kT/C below -76 dBc
 * Each unit is its own instance so that every one draws its own mismatch.
-* Each bottom plate is wired between vss shields, so every unit gains the same 12.2 to 12.4 fF
-* between its plates on the extraction, nearly all of it the unit's own fringe.
 xcup0 topp botp0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcup1 topp botp1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcup2 topp botp2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
@@ -72,13 +70,13 @@ xsrnn2 botn2 dacp2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsrnn3 botn3 dacp3 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * resonator, g = 0.013 of the four units
-* 2.41 x 2.40 um: 2 fF/um2 times (w + 0.15)(l + 0.15) is 13.06 fF, and the drawn capacitor adds
+* 2.42 x 2.41 um: 2 fF/um2 times (w + 0.15)(l + 0.15) is 13.16 fF, and the drawn capacitor adds
 * 0.97 fF (P) and 0.96 fF (N) between its plates, its bottom-plate wire on the lowest track and
-* shielded by vss from the top-plate riser; 14.02 fF against 0.013 of the 1078 fF that integrates
-* (four units and 48 fF of wiring) gives g = 0.01300 and 0.01299 on the extraction
+* shielded by vss from the top-plate riser; 14.13 fF against 0.013 of the 1087 fF that integrates
+* (four units and 56 fF of wiring) gives g = 0.01299 and 0.01300 on the extraction
 * x2 is crossed onto the units' top plates, so g x2 is subtracted
-xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.40
-xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.40
+xcrp topp botrp sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
+xcrn topn botrn sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.41
 xsrsp x2n botrp ph1d vdda vss switch_boot wmain=0.42
 xsrsn x2p botrn ph1d vdda vss switch_boot wmain=0.42
 * vcm switches are lvt transmission gates, because a single device is too slow at ss_cold

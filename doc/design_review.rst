@@ -246,9 +246,9 @@ way, with short runs in a separate clone.
      - The drawn DAC units' bottom-plate wiring adds 12.2 to 15.7 fF, a 1.3% systematic spread.
      - minor
      - Route every unit's bottom-plate stub alike and shield it, with a row on the units' spread.
-     - Top plates leave upwards and bottom plates downwards between vss shields, and the
-       ``dac_unit_spread`` row holds the units' extracted spread at 0.2%: 0.0595% on the drawing of
-       7da8048, from 1.308% before (signoff sim, coefficients, tt).
+     - The ``dac_unit_spread`` row holds the units' extracted spread at 0.2%. It reads 1.308% and stands
+       in ``signoff/pending``: a drawing with every bottom plate shielded met it at 0.0595% (7da8048)
+       but unbalanced x1's wiring, which stretched start-up at ff_cold (``doc/failures.rst``).
    * - R24
      - ph2d falls 65 ps after ph2 at ff_cold, so the top-plate switch's charge is not independent of
        the signal.

@@ -634,7 +634,13 @@ DAC units 1.3% apart on integrator 1's extraction
    bottom-plate wires over lengths that followed each unit's column. Fix: top plates leave upwards into
    the channel above their row and bottom plates downwards into tracks between vss shields that cross
    the array, and the DAC units' spines are outermost between vss spines, so every bottom-plate wire
-   crosses the top-plate, summing-node and x1 spines once. The spread fell to 0.0595%.
+   crosses the top-plate, summing-node and x1 spines once. The spread fell to 0.0595% (commit 7da8048).
+   That drawing then made the whole modulator's start-up take 79 to 96 cycles at ff_cold and +0.3 V
+   (signoff sim, dc, ff_cold, at 7da8048 and at 275f054), against 8 to 11 with the earlier routing in
+   the same tree. x1's common mode followed the differential signal by about 15 mV, more than the
+   10 mV that start-up allows. The new x1 wiring coupled 1.45 fF more to the common-mode loop's sense
+   node from x1p than from x1n (0.49 fF before), 6.5 fF more to vdda and 11.7 fF more in all. The
+   drawing went back to the earlier routing, and the spread row stands in ``signoff/pending``.
 
 Input gain 0.52% low after the first shielding pass
    The units lost about 2 fF each of coupling to the top plate, while the integrating branch kept about

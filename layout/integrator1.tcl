@@ -16,23 +16,17 @@ if {!$ota_found} { exit 1 }
 
 # Unit capacitor array
 # a and b are the positive and negative input units, c and d the integration
-# capacitors. Each row holds one unit of each kind, mirrored about the centre line.
-# Top plates go up into the channel above their row, and bottom plates go down into
-# the tracks below it, each between vss shields, with the DAC units' spines outermost
-# between vss spines. Every unit then sees nearly the same wiring between its plates,
-# and no bottom-plate wire runs beside a top-plate, summing-node or x1 wire, though
-# it crosses a few.
+# capacitors. Each row holds one unit of each kind, mirrored about the centre line,
+# and the channel above a row carries that row's eight nets.
 array_setup 11.2 9.0
 set array_pattern {{a c d b} {c a b d} {b d c a} {d b a c}}
 set array_nets {
     a {xcup topp botp} b {xcun topn botn} c {xcip sump x1p} d {xcin sumn x1n}
 }
 set array_numbered {botp botn}
-set array_tracks {vss sump sumn topp topn}
-set array_down_tracks {vss botp vss botn vss x1p vss x1n vss}
-set array_shield vss
-set array_left_spines {sump topp x1p vss botp0 vss botp1 vss botp2 vss botp3 vss}
-set array_right_spines {sumn topn x1n vss botn0 vss botn1 vss botn2 vss botn3 vss}
+set array_tracks {botp botn x1p x1n sump sumn topp topn}
+set array_left_spines {sump botp0 botp1 topp botp2 botp3 x1p}
+set array_right_spines {sumn botn0 botn1 topn botn2 botn3 x1n}
 
 # Top cell
 set boot_cells {
@@ -62,7 +56,7 @@ set x [group nfet_01v8 vss $x $row_top {
     {xsrnp2 1 0.15 vrefn dacn2 botp2} {xsrnp3 1 0.15 vrefn dacn3 botp3}
     {xstopp 2 0.15 vcmi ph1 topp} {xssump 2 0.15 sump ph2 topp}
 }]
-lassign [mim xcrp 2.41 2.40 [expr {$x + 2.0}] $row_top topp botrp 0 vss] x1 y1 x
+lassign [mim xcrp 2.42 2.41 [expr {$x + 2.0}] $row_top topp botrp 0 vss] x1 y1 x
 set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
     {xsrcpn 0.42 0.15 vcm ph2d botrp}
 }]
@@ -82,7 +76,7 @@ set x [group pfet_01v8_lvt vdda [expr {$x + 2.0}] $row_top {
 set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
     {xsrcnn 0.42 0.15 botrn ph2d vcm}
 }]
-lassign [mim xcrn 2.41 2.40 [expr {$x + 2.0}] $row_top topn botrn 1 vss] x1 y1 x
+lassign [mim xcrn 2.42 2.41 [expr {$x + 2.0}] $row_top topn botrn 1 vss] x1 y1 x
 set x [group nfet_01v8 vss [expr {$x + 2.0}] $row_top {
     {xssumn 2 0.15 topn ph2 sumn} {xstopn 2 0.15 topn ph1 vcmi}
     {xsrnn0 1 0.15 botn0 dacp0 vrefn} {xsrnn1 1 0.15 botn1 dacp1 vrefn}

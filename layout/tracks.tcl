@@ -302,15 +302,8 @@ proc drop {heights} {
 # A net in array_numbered is one a unit, suffixed with the unit's index, and
 # needs one unit of its kind in every row. With array_mirror the units of the
 # right half are drawn mirrored, so both halves reach their tracks alike.
-# Nets in array_down_tracks leave their units downwards instead, into tracks
-# under the row listed from the row down, so that no stub going up crosses them.
-# Entries there or in array_tracks that name array_shield are shield tracks
-# across the whole array, tied to the dummy columns and to every spine of that net;
-# such a spine runs the array's full height.
 set array_numbered {}
 set array_mirror 0
-set array_down_tracks {}
-set array_shield {}
 set array_gap 1.5
 set spine_pitch 2.0
 
@@ -364,21 +357,14 @@ proc array_track {net} {
 
 proc cap_array {left bottom} {
     global array_pattern array_nets array_tracks array_left_spines array_right_spines array_numbered array_mirror
-    global array_unit unit_w unit_h array_pitch_x array_gap array_channel array_down_tracks array_shield
+    global array_unit unit_w unit_h array_pitch_x array_gap array_channel
     set x0 [array_x0 $left]
 
-    set down [llength $array_down_tracks]
-    set gap $array_gap
-    set channel $array_channel
-    if {$down} {
-        set gap [expr {$array_gap + 1.5 + 0.8 * ($down - 1)}]
-        set channel [expr {max($channel, 3.0 + 0.8 * ([llength $array_tracks] + $down - 1))}]
-    }
     set rows_y [list [expr {$bottom + $unit_h / 2.0}]]
-    set y [expr {$bottom + 1.5 * $unit_h + $gap}]
+    set y [expr {$bottom + 1.5 * $unit_h + $array_gap}]
     for {set row 1} {$row < 6} {incr row} {
         lappend rows_y $y
-        set y [expr {$y + $unit_h + $channel}]
+        set y [expr {$y + $unit_h + $array_channel}]
     }
 
     # units
@@ -434,14 +420,9 @@ proc cap_array {left bottom} {
             # stubs up into the channel, top plate and bottom plate
             set r [expr {$row - 1}]
             foreach x [list $x_top $x_bottom] net [list $top_net $bottom_net] start {0.6 0.1} {
-                set d [lsearch $array_down_tracks $net]
-                if {$d >= 0} {
-                    set ty [expr {$yc - $unit_h / 2.0 - 1.5 - 0.8 * $d}]
-                    rect metal4 [expr {$x - 0.2}] [expr {$yc - $w / 2.0 + $start}] [expr {$x + 0.2}] $ty
-                } else {
-                    set ty [expr {$track0 + 0.8 * [array_track $net]}]
-                    rect metal4 [expr {$x - 0.2}] [expr {$yc + $w / 2.0 - $start}] [expr {$x + 0.2}] $ty
-                }
+                set k [array_track $net]
+                set ty [expr {$track0 + 0.8 * $k}]
+                rect metal4 [expr {$x - 0.2}] [expr {$yc + $w / 2.0 - $start}] [expr {$x + 0.2}] $ty
                 via3 $x $ty
                 if {$net in $array_numbered} { set net $net$index }
                 dict lappend reach $r,$net $x
@@ -452,76 +433,31 @@ proc cap_array {left bottom} {
     # channel tracks out to the spines
     set y_bottom $bottom
     set x_middle [expr {$x0 + (5 * $array_pitch_x + $unit_w) / 2.0}]
-    set channel_tracks {}
     for {set r 0} {$r < 4} {incr r} {
-        set yc [lindex $rows_y [expr {$r + 1}]]
+        set track0 [expr {[lindex $rows_y [expr {$r + 1}]] + $unit_h / 2.0 + 1.5}]
         foreach net [concat {*}$array_tracks] {
-            lappend channel_tracks $r $net [expr {$yc + $unit_h / 2.0 + 1.5 + 0.8 * [array_track $net]}]
-        }
-        set d 0
-        foreach net $array_down_tracks {
-            lappend channel_tracks $r $net [expr {$yc - $unit_h / 2.0 - 1.5 - 0.8 * $d}]
-            incr d
-        }
-    }
-    foreach {r net ty} $channel_tracks {
-        if {$net eq $array_shield} continue
-        if {$net in $array_numbered} { set net $net$r }
-        if {![dict exists $reach $r,$net]} continue
-        set xs [dict get $reach $r,$net]
-        set j [lsearch $array_left_spines $net]
-        if {[lsearch $array_right_spines $net] >= 0 && [tcl::mathfunc::min {*}$xs] > $x_middle} { set j -1 }
-        if {$j >= 0} {
-            set xspine [array_spine_x $left left $j]
-            rect metal3 $xspine [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
-        } else {
-            set j [lsearch $array_right_spines $net]
-            set xspine [array_spine_x $left right $j]
-            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] $xspine [expr {$ty + 0.2}]
-        }
-        via3 $xspine $ty
-        if {![dict exists $spine_top $xspine] || [dict get $spine_top $xspine] < $ty} {
-            dict set spine_top $xspine $ty
+            set ty [expr {$track0 + 0.8 * [array_track $net]}]
+            if {$net in $array_numbered} { set net $net$r }
+            if {![dict exists $reach $r,$net]} continue
+            set xs [dict get $reach $r,$net]
+            set j [lsearch $array_left_spines $net]
+            if {[lsearch $array_right_spines $net] >= 0 && [tcl::mathfunc::min {*}$xs] > $x_middle} { set j -1 }
+            if {$j >= 0} {
+                set xspine [array_spine_x $left left $j]
+                rect metal3 $xspine [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+            } else {
+                set j [lsearch $array_right_spines $net]
+                set xspine [array_spine_x $left right $j]
+                rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] $xspine [expr {$ty + 0.2}]
+            }
+            via3 $xspine $ty
+            if {![dict exists $spine_top $xspine] || [dict get $spine_top $xspine] < $ty} {
+                dict set spine_top $xspine $ty
+            }
         }
     }
     dict for {x ty} $spine_top {
         rect metal4 [expr {$x - 0.2}] $y_bottom [expr {$x + 0.2}] $ty
-    }
-
-    # shield tracks and spines
-    if {$array_shield ne {}} {
-        set y_top [expr {[lindex $rows_y 5] + $unit_h / 2.0}]
-        set ties [list [expr {$x0 + $unit_w / 2.0 + $array_unit / 2.0 + 0.67}] \
-            [expr {$x0 + 5 * $array_pitch_x + $unit_w / 2.0 + $array_unit / 2.0 + 0.67}]]
-        foreach side {left right} nets [list $array_left_spines $array_right_spines] {
-            set j 0
-            foreach net $nets {
-                if {$net eq $array_shield} {
-                    set x [array_spine_x $left $side $j]
-                    rect metal4 [expr {$x - 0.2}] $y_bottom [expr {$x + 0.2}] $y_top
-                    lappend ties $x
-                }
-                incr j
-            }
-        }
-        set x_first [array_spine_x $left left [expr {[llength $array_left_spines] - 1}]]
-        set x_last [array_spine_x $left right [expr {[llength $array_right_spines] - 1}]]
-        set shields {}
-        for {set row 1} {$row < 6} {incr row} {
-            set yc [lindex $rows_y $row]
-            if {$row < 5} {
-                foreach k [lsearch -all -exact $array_tracks $array_shield] {
-                    lappend shields [expr {$yc + $unit_h / 2.0 + 1.5 + 0.8 * $k}]
-                }
-            }
-            foreach d [lsearch -all -exact $array_down_tracks $array_shield] {
-                lappend shields [expr {$yc - $unit_h / 2.0 - 1.5 - 0.8 * $d}]
-            }
-        }
-        foreach ty $shields {
-            rect metal3 [expr {$x_first - 0.2}] [expr {$ty - 0.2}] [expr {$x_last + 0.2}] [expr {$ty + 0.2}]
-            foreach x $ties { via3 $x $ty }
-        }
     }
     return [lindex $rows_y 5]
 }
