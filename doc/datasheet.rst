@@ -264,9 +264,17 @@ short records:
 
 .. image:: plots/transistor_sndr_spectrum.png
 
-Integrator 1 as drawn (``doc/plots/layout.py`` from ``make layout``):
+The analog core is drawn in Magic, one script a block under ``layout/``, and every transistor run
+simulates the blocks from their extraction, with each transistor's fingers merged into one instance
+(``make extract``). Integrator 1, OTA1 and the bias as drawn (``doc/plots/layout.py`` from ``make
+layout``; the plots of OTA2, integrator 2, the adder's OTA and the adder are beside them in
+``doc/plots``):
 
 .. image:: plots/integrator1_layout.png
+
+.. image:: plots/ota1_layout.png
+
+.. image:: plots/bias_layout.png
 
 Changes from the published design
 ---------------------------------
@@ -312,8 +320,8 @@ Open items
 ----------
 
 Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. They
-are integrator 1's settling in a configuration whose other blocks are not drawn yet (met on integrator
-1's extraction), the 0.3 V points outside tt, which are a recorded make target
-(``doc/dc_third_corners.rst``), the CPU time of CI, and the drawn bootstrapped switch's time constant.
+are the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the 0.3 V points outside tt,
+which are a recorded make target (``doc/dc_third_corners.rst``), the CPU time of CI, and the drawn
+bootstrapped switch's time constant.
 The stretch SNDR at tt is missed and printed. Findings from the block work that no row covers yet are
 listed at the end of ``doc/design_review.rst``.

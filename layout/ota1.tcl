@@ -35,21 +35,6 @@ set cell_w [expr {max($top_row, [key_width sink 1]) + 2 * $edge_x}]
 set xc [expr {$cell_w / 2.0}]
 set col_a {0.4 1.4}
 
-proc mirror {x} {
-    global cell_w
-    return [expr {$cell_w - $x}]
-}
-
-proc centred {key pair} {
-    global xc
-    return [expr {$xc - [key_width $key $pair] / 2.0}]
-}
-
-proc beside {key} {
-    global cell_w edge_x
-    return [expr {$cell_w - $edge_x - [key_width $key 0]}]
-}
-
 # Fold trunks run just outside the sinks when the NMOS cascodes fit beside them,
 # otherwise along the cell edge.
 set fold_x [expr {[centred sink 1] - 2.0}]
@@ -76,24 +61,10 @@ device xmc $nfet cm_sink 1 [centred cm_sink 1] [expr {[top_edge xms] + 1.2}] via
 set branch_x 27.0
 device xmbc $nfet cas_branch 0 $branch_x [prop xmc y]
 device xmbl $nfet branch 0 [expr {[mirror $branch_x] - [key_width branch 0]}] [prop xmc y]
-set row_y [expr {[top_edge xmc] + 1.2}]
-device xmncp $nfet ncas 0 $edge_x $row_y
-device xmncn $nfet ncas 0 [beside ncas] $row_y
-device xmi $pfet_lvt input 1 [centred input 1] [expr {[top_edge xmncp] + 1.0}] viagb 100
 
-# Cascodes top-aligned on one gate row, tail, loads and their bias devices bottom-aligned
-# on another.
-# The tail cascode is split in two halves, each in its own tap ring, to keep its middle
-# within the 15 um latch-up distance of an n-tap.
-set row_y [expr {[top_edge xmi] + 2.5}]
-set half [expr {[fingers_of tail_cas] / 2}]
-set half_w [span [length_of tail_cas] $half]
-device xmtca $pfet_lvt tail_cas 0 [expr {$xc - $half_w - 0.25}] $row_y nf $half
-device xmtcb $pfet_lvt tail_cas 0 [expr {$xc + 0.25}] $row_y nf $half
-set row_top [top_edge xmtca]
-set row_y [expr {$row_top - [key_height pcas $pfet_lvt]}]
-device xmpcp $pfet_lvt pcas 0 $edge_x $row_y
-device xmpcn $pfet_lvt pcas 0 [beside pcas] $row_y
+middle_rows
+
+# Tail, loads and their bias devices bottom-aligned on the top row
 set row_y [expr {$row_top + 0.8}]
 device xmpp $pfet load 0 $edge_x $row_y viagt 100
 device xmrt $pfet replica 0 [expr {[right_edge xmpp] + $bias_gap}] $row_y
@@ -164,15 +135,7 @@ set fold(input,p) [sd_bus xmi [unit_drains $order B] 2.0 0.8 [lindex $col_b 0]]
 set fold(input,n) [sd_bus xmi [unit_drains $order A] 4.5 0.8 {} [mirror [lindex $col_b 0]]]
 set tail_in [sd_bus xmi [unit_sources $order] [expr {[prop xmi w] - 3.5}] 1.5 \
     [lindex $tail_x 0] [mirror [lindex $tail_x 0]]]
-set inp_y [gate_bus xmi [unit_fingers $order A] top 0 0]
-set inn_y [gate_bus xmi [unit_fingers $order B] bottom 0 {} $cell_w]
-dummy_tie xmi 0 0
-dummy_tie xmi [expr {[prop xmi nf] - 1}] [prop xmi nf]
-
-# The pair's well ring is its body, so it goes to the tail trunks
-set ring_y [prop xmi y]
-rect m1 [lindex $tail_x 1] [expr {$ring_y - 0.115}] [expr {[prop xmi x] + 0.1}] [expr {$ring_y + 0.115}]
-rect m1 [expr {[right_edge xmi] - 0.1}] [expr {$ring_y - 0.115}] [mirror [lindex $tail_x 1]] [expr {$ring_y + 0.115}]
+input_gates $order
 
 # Tail cascode and PMOS cascodes
 foreach name {xmtca xmtcb} {
@@ -281,51 +244,9 @@ foreach name {xcc xcl} x [list [expr {[prop xmt x] + 2.0}] [expr {[right_edge xm
     via2_at $xb $ys
 }
 
-# Trunks, the p side on the left and the n side mirrored
-foreach side {p n} {
-    if {$side eq "p"} {
-        lassign $col_a xa1 xa2
-        lassign $col_b xb1 xb2
-        lassign $tail_x xt1 xt2
-        lassign $tail0_x xs1 xs2
-    } else {
-        set xa1 [mirror [lindex $col_a 1]]
-        set xa2 [mirror [lindex $col_a 0]]
-        set xb1 [mirror [lindex $col_b 1]]
-        set xb2 [mirror [lindex $col_b 0]]
-        set xt1 [mirror [lindex $tail_x 1]]
-        set xt2 [mirror [lindex $tail_x 0]]
-        set xs1 [mirror [lindex $tail0_x 1]]
-        set xs2 [mirror [lindex $tail0_x 0]]
-    }
-    trunk $xa1 $xa2 0 [lindex $vss_cm 1] [list {0 1.5} $vss_cm]
-    trunk $xb1 $xb2 [lindex $fold(sink,$side) 0] [lindex $fold(input,$side) 1] \
-        [list $fold(sink,$side) $fold(cm,$side) $fold(cas,$side) $fold(input,$side)]
-    trunk $xa1 $xa2 [lindex $out(cas,$side) 0] [lindex $out(load,$side) 1] \
-        [list $out(cas,$side) $out(load,$side)]
-    trunk $xa1 $xa2 [lindex $top(cas,$side) 0] [lindex $top(load,$side) 1] \
-        [list $top(cas,$side) $top(load,$side)]
-    trunk $xt1 $xt2 [expr {[prop xmi y] - 0.115}] [lindex $tail_cas 1] [list $tail_in $tail_cas]
-    trunk $xs1 $xs2 [lindex $tail0_cas 0] [lindex $tail0_top 1] [list $tail0_cas $tail0_top]
-}
+side_trunks
 
 paint_cuts
 
-# Ports, in the schematic's order
-set right [expr {$cell_w - 0.5}]
-pin inp 1 0 [expr {$inp_y - 0.2}] 0.5 [expr {$inp_y + 0.2}]
-pin inn 2 $right [expr {$inn_y - 0.2}] $cell_w [expr {$inn_y + 0.2}]
-pin outp 3 0 [lindex $out(cas,p) 0] 0.5 [lindex $out(cas,p) 1]
-pin outn 4 $right [lindex $out(cas,n) 0] $cell_w [lindex $out(cas,n) 1]
-pin cmfb 5 $right [expr {$cmfb_y - 0.2}] $cell_w [expr {$cmfb_y + 0.2}]
-pin nbias 6 0 [expr {$nbias_y - 0.2}] 0.5 [expr {$nbias_y + 0.2}]
-pin ncas 7 0 [expr {$ncas_y - 0.2}] 0.5 [expr {$ncas_y + 0.2}]
-pin pbias 8 0 [expr {$track_y - 0.2}] 0.5 [expr {$track_y + 0.2}]
-pin pcas 9 $right [expr {$track_y - 0.2}] $cell_w [expr {$track_y + 0.2}]
-pin vdda 10 0 $vdda_y1 $cell_w $cell_h
-pin vss 11 0 0 $cell_w 1.5
-
-select top cell
-writeall force ota1 {*}[cellname list children ota1]
-gds write ota1
+finish_ota ota1 $track_y $track_y
 quit -noprompt
