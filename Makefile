@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all check test signoff clean
 
-all: rtl layout
+all: rtl layout extract
 	signoff sim signoff/modulator.toml model --corner tt --samples 0
 	signoff sim signoff/modulator.toml power --corner tt
 

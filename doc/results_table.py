@@ -9,13 +9,17 @@ from pathlib import Path
 
 CONFIGS = ("signoff/modulator.limits.toml", "signoff/modulator.toml")
 
+CORE = "the analog core extracted"
 SOURCES = {
-    "model": "model, on block runs with integrator 1 and OTA1 extracted",
-    "loop1": "extracted OTA1",
-    "settling": "extracted integrator 1, schematic loads",
-    "dc": "transistors, integrator 1 and OTA1 extracted",
-    "power": "transistors, integrator 1 and OTA1 extracted",
-    "coefficients": "netlist capacitors, integrator 1 extracted",
+    "model": f"model, on block runs with {CORE}",
+    "loop1": "extracted OTA1 and bias",
+    "loop2": "extracted OTA2 and bias, hand-wired network",
+    "loop_adder": "extracted adder OTA and bias, hand-wired network",
+    "settling": "extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers",
+    "dc": f"transistors, {CORE}",
+    "power": f"transistors, {CORE}",
+    "coefficients": "netlist capacitors of the extracted integrators and adder",
+    "ota_op": "extracted OTAs and bias, schematic device replicas",
     "dwa": "RTL in Icarus",
     "dwa_flow": "routed netlist, OpenROAD",
 }
@@ -29,13 +33,10 @@ def row_sources():
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             bench = row["figure"].split(".")[0]
             source = SOURCES.get(bench, SCHEMATIC)
-            if bench == "ota_op" and row["name"].startswith("ota1"):
-                source = "extracted OTA1"
             if row["figure"].startswith("power.readback_"):
-                source = ("fit on the whole modulator's waveforms against its own block run, "
-                          "integrator 1 and OTA1 extracted")
+                source = f"fit on the whole modulator's waveforms against its own block run, {CORE}"
             if row["figure"] == "dc.agreement_pct":
-                source = "model against the transistors, integrator 1 and OTA1 extracted"
+                source = f"model against the transistors, {CORE}"
             sources[row.get("about", row["name"])] = source
             sources[row["name"]] = source
     return sources

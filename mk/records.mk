@@ -6,7 +6,7 @@ THIRD_POINTS := ss_hot:0.3 ss_cold:-0.3 ff_cold:0.3
 
 .PHONY: dc-third-corners
 
-dc-third-corners: rtl layout
+dc-third-corners: rtl layout extract
 	rm -rf $(RECORD_BUILD)/third
 	@mkdir -p $(RECORD_BUILD)/third
 	{ git rev-parse --short HEAD; git diff --quiet HEAD -- cells benches layout modulator signoff \
@@ -26,7 +26,7 @@ MODEL_RECORD_CORNERS := tt ss_hot
 
 .PHONY: model-records
 
-model-records: layout
+model-records: layout extract
 	rm -rf $(RECORD_BUILD)/model
 	@mkdir -p $(RECORD_BUILD)/model
 	{ git rev-parse --short HEAD; git diff --quiet HEAD -- cells benches layout modulator signoff \
@@ -47,7 +47,7 @@ SNDR_RECORD_CORNERS := tt ss_hot
 
 .PHONY: transistor-sndr
 
-transistor-sndr: rtl layout
+transistor-sndr: rtl layout extract
 	rm -rf $(RECORD_BUILD)/sndr
 	@mkdir -p $(RECORD_BUILD)/sndr
 	{ git rev-parse --short HEAD; git diff --quiet HEAD -- cells benches layout modulator signoff \

@@ -140,6 +140,21 @@ was simulated.
 | dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | routed code-to-select delay of the DWA at the slow corner, which the transistor runs take as 1 ns | at most 1 | 0.705 | ns | tt | 0.705 | 0.705 | met | routed netlist, OpenROAD |
 
+### Drawn blocks
+
+Each drawn block has its own configuration, which checks DRC in KLayout and Magic, LVS and the
+capacitance extraction, and judges one row on the block's extraction at the four corners. Every
+configuration below ended SIGNOFF PASS in the clean-clone run of commit d58810d. Integrator 1's
+settling bench holds the drawn bias, integrator 2 and adder as its loads, and takes its phases and DAC
+gates from sources delayed as the clocks bench measures the DAC drivers.
+
+| Configuration | Drawn cells (area, um2) | Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|---|---|
+| `signoff/integrator1.toml` | integrator1 (84016, with OTA1), ota1 (13036) | time to settle within 0.1% after the worst step | at most 22 ns | 20.859 ns | ss_hot | 16.988 ns |
+| `signoff/bias.toml` | bias (11265) | start-up of the four bias lines into the modulator's gate loads | at most 700 ns | 637.25 ns | ss_hot | 478.25 ns |
+| `signoff/integrator2.toml` | ota2 (5960), integrator2 (44420) | OTA2 alone, differential loop phase margin | at least 60 deg | 74.926 deg | ss_cold | 77.24 deg |
+| `signoff/adder.toml` | ota_adder (6980), adder (67047) | the adder's OTA alone, differential loop phase margin | at least 60 deg | 79.928 deg | ss_cold | 81.571 deg |
+
 The stretch row, the model's SNDR at tt, reads 56.98 dB against 58 and is printed as a stretch goal,
 which does not fail the run. What stands in `signoff/pending`: integrator 1's settling in a
 configuration whose other blocks are not drawn yet (met on integrator 1's extraction), the 0.3 V points
