@@ -1,7 +1,91 @@
 CPU time by bench
 =================
 
-The table below comes from the clean-clone run of ``.ci/run`` on commit d9f0f46, with an empty HOME on
+The table below comes from the clean-clone run of ``.ci/run`` on commit d58810d, with an empty HOME on
+the 8-core development machine, and was printed by ``python3 doc/cpu_table.py
+build/signoff/modulator/spec``. A deck's run is one ngspice or Icarus process on one thread, so its CPU
+time is the span of the files in its run folder. The model, dc and power commands run several
+simulations, some side by side, and print their own CPU time with their simulations'
+(``modulator/simlog.py``), which the table takes. In that run every long run simulated the whole analog
+core from its extraction (OTA1, integrator 1, the bias, OTA2, integrator 2, the adder's OTA and the
+adder), and the clocks bench drove the DAC drivers into integrator 1. The whole of ``.ci/run`` took 41.7
+minutes of wall time and 268 CPU-minutes by ``time``, the spec check of ``signoff/modulator.toml`` 33
+minutes and its faults 5, against a budget of 30 minutes on eight cores and 200 CPU-minutes for ``make
+check``. The run stopped there, on the rows of the -0.4 V point at ff_cold that now stand in
+``signoff/pending``, so ``make check`` printed no time of its own. The shortfall stands in
+``signoff/pending`` as ``ci_time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Runs
+     - CPU-seconds a run
+     - CPU-minutes
+   * - dc
+     - command, 7.25 us transient of the whole modulator, with the model's own block run at the
+       specification's DC points
+     - 14
+     - 446 to 731
+     - 134.3
+   * - model
+     - command, the block runs (loop filter and quantizer, comparators, OTA noise) and the model
+     - 44
+     - 91 to 136
+     - 81.8
+   * - power
+     - command, 4 us transient of the whole modulator beside its own block run
+     - 1
+     - 374
+     - 6.2
+   * - settling
+     - deck, 300 ns transient of integrator 1 with its loads
+     - 2
+     - 137 to 148
+     - 4.8
+   * - quantizer
+     - deck, 12.9 us transient of the quantizer alone
+     - 4
+     - 53 to 63
+     - 3.9
+   * - clocks
+     - deck, 160 ns transient of the clock generator, and of the DAC drivers into integrator 1
+     - 4
+     - 50 to 66
+     - 3.9
+   * - dwa_flow
+     - command, the OpenROAD flow on two threads
+     - 1
+     - 100
+     - 1.7
+   * - every other bench
+     - decks and Icarus
+     - 21
+     - under 35
+     - 1.6
+   * - all
+     -
+     - 91
+     -
+     - 238.1
+
+The drawn core adds its extraction to every long run. Magic extracts every finger of a transistor as a
+device of its own, so the extracted OTAs held about ten times the schematic's devices, each evaluated at
+every time step. ``make extract`` merges the fingers of each transistor into one instance with m
+fingers (``modulator/fingers.py``), and the configurations simulate those netlists. The merge changes no
+figure: ``ota2_loop`` at tt gave the same gain and phase margin to five digits on both netlists
+(signoff sim, ota2_loop, tt). A dc run at tt with the drawn OTA2, integrator 2, adder OTA and adder took
+853 CPU-seconds before the merge, its model block run included, and the same transient deck run by hand
+on the merged netlists took 448 CPU-seconds alone, with the same codes and mean. Dropping the time
+step limit of the dc deck made a run slower, not faster. The clean-clone run of 34d7631, before the
+drawn core, took 40.0 minutes of wall time and 258 CPU-minutes by ``time``, so the drawn core came in at
+about the same cost.
+
+Run of d9f0f46
+--------------
+
+This table comes from the clean-clone run of ``.ci/run`` on commit d9f0f46, with an empty HOME on
 the 8-core development machine and nothing else running, and was printed by
 ``python3 doc/cpu_table.py build/signoff/modulator/spec``. A deck's run is one ngspice or Icarus process
 on one thread, so its CPU time is the span of the files in its run folder. The model, dc and power

@@ -68,9 +68,10 @@ Pins
 Performance
 -----------
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit d9f0f46, whose full table is
-in the README, unless the row names another run. Integrator 1 and OTA1 are simulated from their
-extraction wherever a bench holds them.
+The figures below come from the clean-clone run of ``.ci/run`` on commit d9f0f46, unless the row names
+another run. Integrator 1 and OTA1 were simulated from their extraction wherever a bench held them, and
+the rest of the analog core from its schematic. The README's table is of the later run with the whole
+analog core drawn, and these rows are not yet redone from it.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +321,9 @@ Open items
 ----------
 
 Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. They
-are the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the 0.3 V points outside tt,
+are the -0.4 V point at ff_cold (integrator 2 ran out once near cycle 120, so its DC error, start-up
+and model agreement missed, while every other point met them), the spread of integrator 1's drawn DAC
+units (1.3% against 0.2%), the 0.3 V points outside tt,
 which are a recorded make target (``doc/dc_third_corners.rst``), the CPU time of CI, and the drawn
 bootstrapped switch's time constant.
 The stretch SNDR at tt is missed and printed. Findings from the block work that no row covers yet are

@@ -671,3 +671,14 @@ Bias resistor open at the row's edge
    Drawn on the device row's bottom edge, the resistor's ibias head came out unconnected in LVS (signoff
    run signoff/bias.toml). A met1 jog off the head did not help, and the cause was not found. Fix: the
    resistor stands 3 um higher.
+
+Integrator 2 ran out once at ff_cold and -0.4 V
+   In the clean-clone run of d58810d the dc point at ff_cold and -0.4 V gave a DC error of 10.16%, a
+   start-up of 141 cycles and a model agreement of 9.77%, while the other 13 points met all three.
+   Integrator 2's output ran out to -1.56 V differential near cycle 120 and came back; the bias lines
+   and the common modes of x1 and vp stayed where they were. The same point with the bias on its
+   schematic and the rest drawn gave 0% and 10 cycles, and with the bias drawn and OTA2, integrator 2,
+   the adder's OTA and the adder on their schematics 0.39% and 9 cycles (signoff sim, dc, ff_cold,
+   vid=-0.4, on copies of 3602ef3 with those layout keys taken out). So the excursion needs the drawn
+   bias and the drawn core together, or it is one path of a loop that small changes send elsewhere. The
+   cause is not found, and the three rows of that point stand in ``signoff/pending``.

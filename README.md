@@ -50,10 +50,10 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d9f0f46 (empty HOME, eight
-cores), in which `signoff run signoff/modulator.toml` ended SIGNOFF PASS with every row met, and
-`signoff/integrator1.toml` ended OPEN on its one row in `signoff/pending`; the clean-clone runs of
-commits 7c3fbfc and 1a43187, which changed only documents, gave the same table. The table is signoff's own
+Every figure below comes from one clean-clone run of `.ci/run` on commit 3602ef3 (empty HOME, eight
+cores), with the whole analog core simulated from its extraction. `signoff run signoff/modulator.toml`
+ended SIGNOFF OPEN, every failing row in `signoff/pending`, and the four configurations of the drawn
+blocks ended SIGNOFF PASS. `make check` took 2741 s and `.ci/run` 45.7 minutes and 285 CPU-minutes. The table is signoff's own
 summary (`spec/table.md` of that run), the worst value over the corners that each row names, and
 `doc/results_table.py` adds the Source column: whether the figure comes from the model, the schematic
 or an extracted layout. Signoff marks a row "on the schematic" whenever a block of its bench is still a
@@ -62,79 +62,80 @@ was simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 56.873 | dB | ss_hot | 56.873 | 56.873 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| model SNDR at -2 dBFS | at least 58 | 56.979 | dB | tt | 56.979 | 56.979 | missed on the schematic (stretch) | model, on block runs with integrator 1 and OTA1 extracted |
-| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.745 | dB | ss_hot | 60.745 | 62.143 | met on the schematic | extracted OTA1 |
-| first OTA, differential loop in the integration phase | at least 60 | 79.304 | deg | ss_cold | 79.304 | 92.989 | met on the schematic | extracted OTA1 |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 20.843 | ns | ss_hot | 16.849 | 20.843 | met on the schematic | extracted integrator 1, schematic loads |
-| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same at every corner | at most 2 | 0.39062 | % | tt vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same DC test in four mismatch samples | at most 2 | 0.39062 | % | tt vid=0.4 sample 1 | 0 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | model against the transistors, integrator 1 and OTA1 extracted |
-| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 15 | cycles | ss_hot vid=-0.4 | 11 | 15 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.575 | mW | tt | 3.575 | 3.575 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| ota1_cm_phase_margin | at least 45 | 80.221 | deg | ss_cold | 80.221 | 85.34 | met on the schematic | extracted OTA1 |
-| ota2_phase_margin | at least 60 | 82.085 | deg | ss_cold | 82.085 | 109.56 | met on the schematic | schematic |
-| ota2_cm_phase_margin | at least 45 | 75.475 | deg | ff_cold | 75.475 | 83.01 | met on the schematic | schematic |
-| adder_phase_margin | at least 60 | 86.148 | deg | ff_cold | 86.148 | 105.5 | met on the schematic | schematic |
-| adder_cm_phase_margin | at least 45 | 75.899 | deg | ss_cold | 75.899 | 79.112 | met on the schematic | schematic |
+| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 57.062 | dB | ss_hot | 57.062 | 57.062 | met on the schematic | model, on block runs with the analog core extracted |
+| model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with the analog core extracted |
+| how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with the analog core extracted |
+| share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with the analog core extracted |
+| model SNDR at -2 dBFS | at least 58 | 56.818 | dB | tt | 56.818 | 56.818 | missed on the schematic (stretch) | model, on block runs with the analog core extracted |
+| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.715 | dB | ss_hot | 60.715 | 62.099 | met on the schematic | extracted OTA1 and bias |
+| first OTA, differential loop in the integration phase | at least 60 | 79.482 | deg | ss_cold | 79.482 | 92.994 | met on the schematic | extracted OTA1 and bias |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 21.028 | ns | ss_hot | 16.94 | 21.028 | met on the schematic | extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers |
+| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.4 | 0 | 6.9389e-15 | met on the schematic | transistors, the analog core extracted |
+| the same at every corner | at most 2 | 10.156 | % | ff_cold vid=-0.4 | 0 | 10.156 | missed on the schematic | transistors, the analog core extracted |
+| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 2 | 6.9389e-15 | 0.78125 | met on the schematic | transistors, the analog core extracted |
+| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 9.7656 | % | ff_cold vid=-0.4 | 0 | 9.7656 | missed on the schematic | model against the transistors, the analog core extracted |
+| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 141 | cycles | ff_cold vid=-0.4 | 8 | 141 | missed on the schematic | transistors, the analog core extracted |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.6854 | mW | tt | 3.6854 | 3.6854 | met on the schematic | transistors, the analog core extracted |
+| ota1_cm_phase_margin | at least 45 | 79.865 | deg | ss_cold | 79.865 | 84.958 | met on the schematic | extracted OTA1 and bias |
+| ota2_phase_margin | at least 60 | 81.095 | deg | ss_cold | 81.095 | 106.24 | met on the schematic | extracted OTA2 and bias, hand-wired network |
+| ota2_cm_phase_margin | at least 45 | 74.322 | deg | ff_cold | 74.322 | 80.035 | met on the schematic | extracted OTA2 and bias, hand-wired network |
+| adder_phase_margin | at least 60 | 84.883 | deg | ff_cold | 84.883 | 103.07 | met on the schematic | extracted adder OTA and bias, hand-wired network |
+| adder_cm_phase_margin | at least 45 | 74.721 | deg | ss_cold | 74.721 | 78.352 | met on the schematic | extracted adder OTA and bias, hand-wired network |
 | dwa_bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | dwa_setup_slack | at least 0 | 0.295 | ns | tt | 0.295 | 0.295 | met | routed netlist, OpenROAD |
 | dwa_hold_slack | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed netlist, OpenROAD |
 | dwa_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist, OpenROAD |
-| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.73645 | ns | ff_cold vid=-0.4 | 0.73645 | 3.3764 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_third | at least 0.5 | 1.5883 | ns | tt vid=-0.3 | 1.5883 | 1.6291 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| comparator output changes outside the decision window, 25 to 27.5 ns into the cycle | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| late_decisions_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| mean code minus the input, in % of full scale | at most 2 | 0.39062 | % | tt vid=0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dc_third_typical_negative | at most 2 | 0.39062 | % | tt vid=-0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_select_margin_sine | at least 0.5 | 1.5832 | ns | tt | 1.5832 | 1.5832 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, integrator 1 and OTA1 extracted |
-| integrator 2's gain fitted on the whole modulator's own waveforms, against the block run's | at least -3, at most 3 | 0.13598 | % | tt | 0.13598 | 0.13598 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
-| the adder's x1 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -0.22573 | % | tt | -0.22573 | -0.22573 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
-| the adder's x2 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -1.1346 | % | tt | -1.1346 | -1.1346 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
-| the resonator gain g fitted on the whole modulator, against the block run's | at least -50, at most 50 | -2.276 | % | tt | -2.276 | -2.276 | met on the schematic | fit on the whole modulator's waveforms against its own block run, integrator 1 and OTA1 extracted |
-| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.01752 | mV | tt | 0.00055048 | 0.01752 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| adder_reset_residue_mismatch | at most 1 | 0.18206 | mV | ss_cold sample 32 | 0.018906 | 0.18206 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| largest OTA output excursion from vcm in the fitted cycles of the model's block run | at most 0.4 | 0.24276 | V | ff_cold | 0.22768 | 0.24276 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| block_run_swing_mismatch | at most 0.4 | 0.25274 | V | ss_cold sample 18 | 0.22602 | 0.25274 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| largest standard error of a fitted gain (input, each DAC unit, integrator 2, the adder's three) | at most 1 | 0.061608 | % | ss_hot | 0.015408 | 0.061608 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| block_fit_gain_error_mismatch | at most 1 | 0.027824 | % | ss_cold sample 39 | 0.014233 | 0.027824 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| standard error of the fitted resonator gain g | at most 10 | 0.55484 | % | ss_cold | 0.17882 | 0.55484 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| block_fit_resonator_error_mismatch | at most 10 | 0.68328 | % | ss_cold sample 39 | 0.28214 | 0.68328 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| fitted pole of integrator 1, which the OTA's gain holds just under 1 | at least 0.99, at most 1.005 | 1.0005 |  | ff_cold | 0.99842 | 1.0005 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| block_fit_integrator1_pole_mismatch | at least 0.99, at most 1.005 | 0.99887 |  | ss_cold sample 34 | 0.99831 | 0.99887 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| rms residual of integrator 1's fit, every fitted term included | at most 1 | 0.039264 | mV | ss_cold | 0.012374 | 0.039264 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| block_fit_residual_mismatch | at most 1 | 0.047737 | mV | ss_cold sample 39 | 0.019848 | 0.047737 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
-| share of mismatch samples with no quantizer input beyond its range at -1 dBFS | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with integrator 1 and OTA1 extracted |
+| times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.68872 | ns | ff_cold vid=-0.4 | 0.68872 | 3.4745 | met on the schematic | transistors, the analog core extracted |
+| dac_select_margin_third | at least 0.5 | 1.6701 | ns | tt vid=-0.3 | 1.6701 | 1.6748 | met on the schematic | transistors, the analog core extracted |
+| dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| comparator output changes outside the decision window, 25 to 27.5 ns into the cycle | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| late_decisions_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| mean code minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.3 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, the analog core extracted |
+| dc_third_typical_negative | at most 2 | 0.39062 | % | tt vid=-0.3 | 0.39062 | 0.39062 | met on the schematic | transistors, the analog core extracted |
+| different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, the analog core extracted |
+| largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| dac_select_margin_sine | at least 0.5 | 1.6711 | ns | tt | 1.6711 | 1.6711 | met on the schematic | transistors, the analog core extracted |
+| dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
+| integrator 2's gain fitted on the whole modulator's own waveforms, against the block run's | at least -3, at most 3 | 0.095751 | % | tt | 0.095751 | 0.095751 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the adder's x1 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | 0.0074939 | % | tt | 0.0074939 | 0.0074939 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the adder's x2 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -1.6414 | % | tt | -1.6414 | -1.6414 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the resonator gain g fitted on the whole modulator, against the block run's | at least -50, at most 50 | -0.53466 | % | tt | -0.53466 | -0.53466 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.030232 | mV | ss_cold | 0.00035798 | 0.030232 | met on the schematic | model, on block runs with the analog core extracted |
+| adder_reset_residue_mismatch | at most 1 | 0.58314 | mV | ss_cold sample 18 | 0.025726 | 0.58314 | met on the schematic | model, on block runs with the analog core extracted |
+| largest OTA output excursion from vcm in the fitted cycles of the model's block run | at most 0.4 | 0.23607 | V | ff_cold | 0.22716 | 0.23607 | met on the schematic | model, on block runs with the analog core extracted |
+| block_run_swing_mismatch | at most 0.4 | 0.29367 | V | ss_cold sample 16 | 0.2194 | 0.29367 | met on the schematic | model, on block runs with the analog core extracted |
+| largest standard error of a fitted gain (input, each DAC unit, integrator 2, the adder's three) | at most 1 | 0.17213 | % | ff_cold | 0.14175 | 0.17213 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_gain_error_mismatch | at most 1 | 0.15526 | % | ss_cold sample 16 | 0.12804 | 0.15526 | met on the schematic | model, on block runs with the analog core extracted |
+| standard error of the fitted resonator gain g | at most 10 | 0.71555 | % | ss_hot | 0.14118 | 0.71555 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_resonator_error_mismatch | at most 10 | 0.54196 | % | ss_cold sample 40 | 0.22492 | 0.54196 | met on the schematic | model, on block runs with the analog core extracted |
+| fitted pole of integrator 1, which the OTA's gain holds just under 1 | at least 0.99, at most 1.005 | 1.0007 |  | ff_cold | 0.99871 | 1.0007 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_integrator1_pole_mismatch | at least 0.99, at most 1.005 | 0.9992 |  | ss_cold sample 9 | 0.99855 | 0.9992 | met on the schematic | model, on block runs with the analog core extracted |
+| rms residual of integrator 1's fit, every fitted term included | at most 1 | 0.049177 | mV | ss_hot | 0.009336 | 0.049177 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_residual_mismatch | at most 1 | 0.037295 | mV | ss_cold sample 37 | 0.015118 | 0.037295 | met on the schematic | model, on block runs with the analog core extracted |
+| share of mismatch samples with no quantizer input beyond its range at -1 dBFS | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with the analog core extracted |
 | time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 0.8125 | 1.1883 | met on the schematic | schematic |
 | worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 5 | mV | ff_cold | 1 | 5 | met on the schematic | schematic |
 | latch rising edge to q, worst comparator and input | at most 1.5 | 0.69488 | ns | ss_cold | 0.69488 | 0.69488 | met on the schematic | schematic |
-| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5423 | ns | ff_cold | 0.5423 | 1.574 | met on the schematic | schematic |
-| ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.3822 | ns | ff_cold | 0.3822 | 0.6563 | met on the schematic | schematic |
-| ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.7487 | ns | ff_cold | 0.7487 | 2.2313 | met on the schematic | schematic |
-| lesser of ph1d's fall after ph1's and ph2d's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.2966 | ns | ff_cold | 0.2966 | 0.7101 | met on the schematic | schematic |
-| input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1388 | % | tt | -0.1388 | -0.1388 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -0.08271 | % | tt | -0.08271 | -0.08271 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| integrator 2's sampling over its integration capacitor (plan 1) | at least -0.5, at most 0.5 | 0 | % | tt | 0 | 0 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| adder x1 branch over its feedback capacitor (plan 0.503) | at least -0.5, at most 0.5 | 0.07016 | % | tt | 0.07016 | 0.07016 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| adder x2 branch over its feedback capacitor (plan 0.208) | at least -0.5, at most 0.5 | 0.03078 | % | tt | 0.03078 | 0.03078 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| adder input branch over its feedback capacitor (plan 0.5) | at least -0.5, at most 0.5 | 0.07402 | % | tt | 0.07402 | 0.07402 | met on the schematic | netlist capacitors, integrator 1 extracted |
-| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 79.344 | mV | ss_cold | 79.344 | 97.164 | met on the schematic | extracted OTA1 |
-| least Vds - Vdsat over OTA2's devices, outputs at vcm | at least 50 | 71.961 | mV | ff_cold | 71.961 | 86.232 | met on the schematic | schematic |
-| least Vds - Vdsat over the adder OTA's devices, outputs at vcm | at least 50 | 75.163 | mV | ss_cold | 75.163 | 89.948 | met on the schematic | schematic |
-| the same with OTA1's output at +0.7 V differential | at least 50 | 72.675 | mV | ss_hot | 72.675 | 94.603 | met on the schematic | extracted OTA1 |
+| least gap between ph1 and ph2, and between ph1d and ph2d | at least 0.5 | 0.5428 | ns | ff_cold | 0.5428 | 1.574 | met on the schematic | schematic |
+| ph2dac's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.394 | ns | ff_cold | 0.394 | 0.6753 | met on the schematic | schematic |
+| ph2dac's fall before ph1d's rise, at mid-supply | at least 0.2 | 0.7369 | ns | ff_cold | 0.7369 | 2.2123 | met on the schematic | schematic |
+| lesser of ph1d's fall after ph1's and ph2d's fall after ph2's, at mid-supply, so the top plates open first | at least 0.2 | 0.2966 | ns | ff_cold | 0.2966 | 0.7103 | met on the schematic | schematic |
+| input gain, four units over the integration capacitor (plan 1) | at least -0.5, at most 0.5 | -0.1388 | % | tt | -0.1388 | -0.1388 | met | netlist capacitors of the extracted integrators and adder |
+| resonator capacitor over the integration capacitor (plan 0.013) | at least -0.5, at most 0.5 | -0.08271 | % | tt | -0.08271 | -0.08271 | met | netlist capacitors of the extracted integrators and adder |
+| integrator 2's sampling over its integration capacitor (plan 1) | at least -0.5, at most 0.5 | 0.08897 | % | tt | 0.08897 | 0.08897 | met | netlist capacitors of the extracted integrators and adder |
+| adder x1 branch over its feedback capacitor (plan 0.503) | at least -0.5, at most 0.5 | 0.02909 | % | tt | 0.02909 | 0.02909 | met | netlist capacitors of the extracted integrators and adder |
+| adder x2 branch over its feedback capacitor (plan 0.208) | at least -0.5, at most 0.5 | 0.04959 | % | tt | 0.04959 | 0.04959 | met | netlist capacitors of the extracted integrators and adder |
+| adder input branch over its feedback capacitor (plan 0.5) | at least -0.5, at most 0.5 | -0.06316 | % | tt | -0.06316 | -0.06316 | met | netlist capacitors of the extracted integrators and adder |
+| integrator 1's four DAC units, bottom plate to top plate with their wiring, (largest - smallest) / mean, the worse side | at most 0.2 | 1.308 | % | tt | 1.308 | 1.308 | missed | netlist capacitors of the extracted integrators and adder |
+| least Vds - Vdsat over OTA1's devices, outputs at vcm | at least 50 | 79.242 | mV | ss_cold | 79.242 | 97.165 | met | extracted OTAs and bias, schematic device replicas |
+| least Vds - Vdsat over OTA2's devices, outputs at vcm | at least 50 | 70.55 | mV | ss_cold | 70.55 | 85.768 | met | extracted OTAs and bias, schematic device replicas |
+| least Vds - Vdsat over the adder OTA's devices, outputs at vcm | at least 50 | 73.16 | mV | ss_cold | 73.16 | 88.543 | met | extracted OTAs and bias, schematic device replicas |
+| the same with OTA1's output at +0.7 V differential | at least 50 | 73.775 | mV | ss_hot | 73.775 | 94.591 | met | extracted OTAs and bias, schematic device replicas |
 | cycles whose selects at ph2dac differ from the expected rotation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | dwa_cosim_break_before_make | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | dwa_cosim_select_timing | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
@@ -144,7 +145,7 @@ was simulated.
 
 Each drawn block has its own configuration, which checks DRC in KLayout and Magic, LVS and the
 capacitance extraction, and judges one row on the block's extraction at the four corners. Every
-configuration below ended SIGNOFF PASS in the clean-clone run of commit d58810d. Integrator 1's
+configuration below ended SIGNOFF PASS in the clean-clone runs of commits d58810d and 3602ef3. Integrator 1's
 settling bench holds the drawn bias, integrator 2 and adder as its loads, and takes its phases and DAC
 gates from sources delayed as the clocks bench measures the DAC drivers.
 
@@ -156,10 +157,11 @@ gates from sources delayed as the clocks bench measures the DAC drivers.
 | `signoff/adder.toml` | ota_adder (6980), adder (67047) | the adder's OTA alone, differential loop phase margin | at least 60 deg | 79.928 deg | ss_cold | 81.571 deg |
 
 The stretch row, the model's SNDR at tt, reads 56.98 dB against 58 and is printed as a stretch goal,
-which does not fail the run. What stands in `signoff/pending`: integrator 1's settling in a
-configuration whose other blocks are not drawn yet (met on integrator 1's extraction), the 0.3 V points
-at the corners outside tt (a make target, `doc/dc_third_corners.rst`), the CPU time of CI, and the drawn
-bootstrapped switch's time constant. The design review and its coverage are in `doc/design_review.rst`,
+which does not fail the run. What stands in `signoff/pending`: the -0.4 V point at ff_cold, where
+integrator 2 ran out once near cycle 120 and that point's DC error, start-up and model agreement missed
+(every other point met them), the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the
+0.3 V points at the corners outside tt (a make target, `doc/dc_third_corners.rst`), the CPU time of CI,
+and the drawn bootstrapped switch's time constant. The design review and its coverage are in `doc/design_review.rst`,
 the design failures met so far in `doc/failures.rst`, the CPU time of each bench in `doc/cpu.rst`, the
 model's longer records in `doc/model_records.rst`, the whole modulator's SNDR on transistors beside the
 model in `doc/transistor_sndr.rst`, and the datasheet in `doc/datasheet.rst`. The plot below
