@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from modulator.fingers import logical_lines
 from modulator.measure import MeasurementError
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -34,15 +35,9 @@ def spice_number(text):
 
 def read_subckts(text):
     """Device lines of every subcircuit, continuation lines joined, by lower-case name."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     subckts = {}
     name = None
-    for line in lines:
+    for line in logical_lines(text):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue

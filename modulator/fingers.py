@@ -11,7 +11,6 @@ Usage: python3 -m modulator.fingers EXTRACTED.spice MERGED.spice
 """
 
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 from modulator.measure import MeasurementError
@@ -20,6 +19,7 @@ GEOMETRY = ("ad", "as", "pd", "ps")
 
 
 def logical_lines(text):
+    """The netlist's lines with each continuation line joined to the one before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -36,7 +36,7 @@ def transistor(fields):
         return None
     if models != [5]:
         raise MeasurementError(f"unexpected transistor line: {' '.join(fields)}")
-    parameters = OrderedDict()
+    parameters = {}
     for field in fields[6:]:
         key, equals, value = field.partition("=")
         if not equals:
@@ -51,7 +51,7 @@ def transistor(fields):
 
 def merged_body(lines):
     """The lines of one subcircuit body, transistors merged, other lines as they were."""
-    groups = OrderedDict()
+    groups = {}
     kept = []
     for line in lines:
         fields = line.split()
