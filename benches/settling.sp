@@ -1,13 +1,13 @@
 * First integrator settling after its worst step in operation
 * x1 steps by 0.53 V differential (0.66 of full scale, the largest u - v - g x2 at -1 dBFS in the ideal loop),
-* from -0.2 V to +0.33 V, in the fourth cycle. DAC code 0 throughout, resonator input at rest.
+* from -0.2 V to +0.33 V, in the sixteenth cycle, once the loop filter has run twelve clocked cycles
+* to its operating point. DAC code 0 throughout, resonator input at rest.
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-* three normal cycles, then the fourth cycle's phase 2 held to the end of the run, so x1 comes to rest
-* and the final value is its own, not one taken inside the window being timed
-vclk clk_source 0 pwl(0 0 0.2n {vdd} 25n {vdd} 25.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0
-+ 100n 0 100.2n {vdd} 125n {vdd} 125.2n 0 150n 0 150.2n {vdd} 175n {vdd} 175.2n 0)
+* fifteen normal cycles, then the sixteenth cycle's phase 2 held to the end of the run, so x1 comes to
+* rest and the final value is its own, not one taken inside the window being timed
+vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n 16)
 rclk clk_source clk 50
 
 * selects for code 0: two units high, two low

@@ -10,11 +10,11 @@ vvdda vdda 0 {vdd}
 
 * Phase source: a 50 ns pulse from its idle to its active level between start and stop (ns into the
 * cycle, at mid-supply), with 10-90% edges rise and fall, held at the level it has in phase 2 from
-* the fourth cycle's phase 2 to the end of the run, so x1 comes to rest inside the run.
+* the sixteenth cycle's phase 2 to the end of the run, so x1 comes to rest inside the run.
 .subckt phase out idle=0 active=0 held=0 start=0 stop=0 rise=0 fall=0
 vpulse periodic 0 pulse({idle} {active} {(start - rise/1.6)*1n} {rise/0.8*1n} {fall/0.8*1n}
 + {(stop - start - (rise + fall)/1.6)*1n} 50n)
-bhold source 0 v = time < 190n ? v(periodic) : {held}
+bhold source 0 v = time < 790n ? v(periodic) : {held}
 rsource source out 50
 .ends phase
 
