@@ -48,9 +48,9 @@ xcin3 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * four 0.25 pF units a side on the summing node in ph2, bottom plates on the DAC references
 xstopp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssump topp ph2 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssump topp ph2 sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstopn topn ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssumn topn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssumn topn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcup0 topp botp0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcup1 topp botp1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcup2 topp botp2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2

@@ -36,8 +36,8 @@ xci1n0 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xci1n1 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xci1n2 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xci1n3 sum1n x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xs1p top1p ph2 sum1p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n top1n ph2 sum1n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1p top1p ph2 sum1p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1n top1n ph2 sum1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcu1p0 top1p bot1p0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcu1p1 top1p bot1p1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcu1p2 top1p bot1p2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2

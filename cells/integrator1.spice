@@ -21,11 +21,12 @@ xcin2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcin3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * shared top plates of each side's units
-* 2 um each: 1 pF to vcmi or to the summing node within 0.3 ns
-xstopp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssump topp ph2 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstopn topn ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssumn topn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The summing nodes sit near 0.3 V in clocked operation, where a 2 um switch in series with the
+* units added about 0.3 ns to the settling time constant at ss_hot, so those switches are 4 um.
+xstopp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 pF to vcmi within 0.3 ns
+xssump topp ph2 sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstopn topn ph1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 pF to vcmi within 0.3 ns
+xssumn topn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit capacitors, 0.25 pF for kT/C below -76 dBc
 * Each unit is its own instance so that every one draws its own mismatch.

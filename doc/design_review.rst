@@ -140,10 +140,12 @@ cells, benches, configuration and records and ran short decks. Its findings cont
        time constant is reported as 19 ns. With the phase stretched, ss_hot needs 22.2 ns.
      - blocker
      - Take the final value from a phase 2 stretched until x1 rests, and time from the ph2dac edge.
-     - The ``settling`` bench holds the fourth phase 2 to 300 ns and takes x1 at 299.5 ns as final. It
+     - The ``settling`` bench holds the sixteenth phase 2 to 900 ns and takes x1 at 899.5 ns as final. It
        gave 22.1 ns at ss_hot with the OTA as landed, so OTA1 was widened (``doc/failures.rst``). The
        planted fault ``ota1_tail_quarter`` cuts the tail to a quarter and must fail
-       ``integrator1_settling``.
+       ``integrator1_settling``. The step comes after twelve clocked cycles, because from a DC operating
+       point the summing nodes sit near 0 V instead of their clocked 0.3 V, and the fourth cycle read 2 ns
+       short at ss_hot.
    * - R14
      - Any XSPICE device cuts trtol to 1 for the whole circuit, and with a 0.5 ns step one dc run took
        32 to 47 minutes.

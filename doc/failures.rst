@@ -167,6 +167,20 @@ Integrator 1 settled in 22.1 ns at ss_hot
    runs of the settling deck at ss_hot with the tail at 400 uA, and at 480 uA with the old pair, gave
    20.5 ns and 19.4 ns.
 
+Integrator 1 settled in 22.9 ns at ss_hot in clocked operation
+   The settling decks started from a DC operating point and timed the fourth cycle, when OTA1's summing
+   nodes were still near 0 V. Clocked for twelve cycles first, with exactly 10 uA into ibias, they gave
+   22.73 ns at ss_hot and 18.36 ns at ss_cold (signoff sim, settling, at commit 62cd33f), and 22.86 and
+   18.47 ns with every block drawn (signoff sim signoff/integrator1.toml, settling). The summing nodes
+   sit near 0.3 V in clocked operation, which leaves the 2 um NMOS switches between the units' top
+   plates and the summing nodes about 0.6 V of overdrive at ss_hot, against 1 V near 0 V, and their
+   resistance in series with the 1 pF of units slowed the error's decay from 2.66 to 2.97 ns. OTA1's
+   tail current and gm were no lower there. Scratch runs of the drawn deck's extraction at ss_hot gave
+   22.63 ns with the input pair at 0.35 um, 19.48 ns with the summing switches doubled and 18.43 ns
+   tripled. Fix: both summing switches at 4 um, which gave 19.15 ns at ss_hot and 16.35 ns at ss_cold
+   (signoff sim, settling), 19.29 and 16.46 ns with every block drawn (signoff run
+   signoff/integrator1.toml), and a phase margin of at least 83.5 degrees in loop1.
+
 Hold-phase margin 40 degrees at ff_cold
    NMOS cascodes at L = 1 um put about 450 fF on the folding node (scratch, loop1 hold phase). Fix: 0.5 um
    by 40 um, which gives 49 to 68 degrees over the corners, with DC gain 58.5 dB.
@@ -681,4 +695,6 @@ Integrator 2 ran out once at ff_cold and -0.4 V
    the adder's OTA and the adder on their schematics 0.39% and 9 cycles (signoff sim, dc, ff_cold,
    vid=-0.4, on copies of 3602ef3 with those layout keys taken out). So the excursion needs the drawn
    bias and the drawn core together, or it is one path of a loop that small changes send elsewhere. The
-   cause is not found, and the three rows of that point stand in ``signoff/pending``.
+   cause is not found. With integrator 1's summing switches at 4 um the same point gave 0%, 9 cycles
+   and 0.39% (signoff sim, dc, ff_cold, vid=-0.4), so the excursion is gone from that point, but
+   nothing shows that its cause is.

@@ -54,7 +54,7 @@ set x 0.0
 set x [group nfet_01v8 vss $x $row_top {
     {xsrnp0 1 0.15 vrefn dacn0 botp0} {xsrnp1 1 0.15 vrefn dacn1 botp1}
     {xsrnp2 1 0.15 vrefn dacn2 botp2} {xsrnp3 1 0.15 vrefn dacn3 botp3}
-    {xstopp 2 0.15 vcmi ph1 topp} {xssump 2 0.15 sump ph2 topp}
+    {xstopp 2 0.15 vcmi ph1 topp} {xssump 4 0.15 sump ph2 topp}
 }]
 lassign [mim xcrp 2.42 2.41 [expr {$x + 2.0}] $row_top topp botrp 0 vss] x1 y1 x
 set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
@@ -78,7 +78,7 @@ set x [group nfet_01v8_lvt vss [expr {$x + 2.0}] $row_top {
 }]
 lassign [mim xcrn 2.42 2.41 [expr {$x + 2.0}] $row_top topn botrn 1 vss] x1 y1 x
 set x [group nfet_01v8 vss [expr {$x + 2.0}] $row_top {
-    {xssumn 2 0.15 topn ph2 sumn} {xstopn 2 0.15 topn ph1 vcmi}
+    {xssumn 4 0.15 topn ph2 sumn} {xstopn 2 0.15 topn ph1 vcmi}
     {xsrnn0 1 0.15 botn0 dacp0 vrefn} {xsrnn1 1 0.15 botn1 dacp1 vrefn}
     {xsrnn2 1 0.15 botn2 dacp2 vrefn} {xsrnn3 1 0.15 botn3 dacp3 vrefn}
 }]
