@@ -1,19 +1,24 @@
 CPU time by bench
 =================
 
-The table below comes from the clean-clone run of ``.ci/run`` on commit d58810d, with an empty HOME on
+The table below comes from the clean-clone run of ``.ci/run`` on commit 04aaa5b, with an empty HOME on
 the 8-core development machine, and was printed by ``python3 doc/cpu_table.py
 build/signoff/modulator/spec``. A deck's run is one ngspice or Icarus process on one thread, so its CPU
 time is the span of the files in its run folder. The model, dc and power commands run several
 simulations, some side by side, and print their own CPU time with their simulations'
 (``modulator/simlog.py``), which the table takes. In that run every long run simulated the whole analog
 core from its extraction (OTA1, integrator 1, the bias, OTA2, integrator 2, the adder's OTA and the
-adder), and the clocks bench drove the DAC drivers into integrator 1. The whole of ``.ci/run`` took 41.7
-minutes of wall time and 268 CPU-minutes by ``time``, the spec check of ``signoff/modulator.toml`` 33
-minutes and its faults 5, against a budget of 30 minutes on eight cores and 200 CPU-minutes for ``make
-check``. The run stopped there, on the rows of the -0.4 V point at ff_cold that now stand in
-``signoff/pending``, so ``make check`` printed no time of its own. The shortfall stands in
-``signoff/pending`` as ``ci_time``.
+adder), and the clocks bench drove the DAC drivers into integrator 1. ``make check`` took 50.0 minutes
+(2997 s), the spec check of ``signoff/modulator.toml`` 35 minutes and its faults 10, and the whole of
+``.ci/run`` 294 CPU-minutes by ``time``, against a budget of 30 minutes on eight cores and 200
+CPU-minutes for ``make check``. The shortfall stands in ``signoff/pending`` as ``ci_time``.
+
+The settling bench runs twelve clocked cycles before the step that it times, so that the loop filter
+has reached its clocked operating point, and each of its runs costs about three times the 300 ns run it
+replaced. It added 9.6 CPU-minutes to the spec check (14.4 against 4.8 in the clean-clone run of
+d58810d), and by the same ratio an estimated 10 more in its reruns in the planted fault
+``ota1_tail_quarter`` and in ``signoff/integrator1.toml``, which the table does not count. The run of
+d58810d took 41.7 minutes and 268 CPU-minutes for ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -27,48 +32,48 @@ check``. The run stopped there, on the rows of the -0.4 V point at ff_cold that 
      - command, 7.25 us transient of the whole modulator, with the model's own block run at the
        specification's DC points
      - 14
-     - 446 to 731
-     - 134.3
+     - 426 to 726
+     - 136.9
    * - model
      - command, the block runs (loop filter and quantizer, comparators, OTA noise) and the model
      - 44
-     - 91 to 136
-     - 81.8
+     - 98 to 136
+     - 86.5
+   * - settling
+     - deck, 900 ns transient of integrator 1 with its loads
+     - 2
+     - 412 to 451
+     - 14.4
    * - power
      - command, 4 us transient of the whole modulator beside its own block run
      - 1
-     - 374
-     - 6.2
-   * - settling
-     - deck, 300 ns transient of integrator 1 with its loads
-     - 2
-     - 137 to 148
-     - 4.8
-   * - quantizer
-     - deck, 12.9 us transient of the quantizer alone
-     - 4
-     - 53 to 63
-     - 3.9
+     - 381
+     - 6.4
    * - clocks
      - deck, 160 ns transient of the clock generator, and of the DAC drivers into integrator 1
      - 4
-     - 50 to 66
-     - 3.9
+     - 60 to 79
+     - 4.5
+   * - quantizer
+     - deck, 12.9 us transient of the quantizer alone
+     - 4
+     - 59 to 71
+     - 4.4
    * - dwa_flow
      - command, the OpenROAD flow on two threads
      - 1
-     - 100
+     - 104
      - 1.7
    * - every other bench
      - decks and Icarus
      - 21
-     - under 35
+     - under 40
      - 1.6
    * - all
      -
      - 91
      -
-     - 238.1
+     - 256.5
 
 The drawn core adds its extraction to every long run. Magic extracts every finger of a transistor as a
 device of its own, so the extracted OTAs held about ten times the schematic's devices, each evaluated at

@@ -130,15 +130,16 @@ analog core drawn, and these rows are not yet redone from it.
      - whole modulator's waveforms
    * - OTA1 loop gain and phase margin, integration phase
      - at least 50 dB and 60 deg
-     - 60.7 to 62.1 dB, 79.3 to 93.0 deg
+     - 60.7 to 62.1 dB, 83.5 to 97.1 deg (clean-clone run of 04aaa5b)
      - extracted OTA1
    * - OTA1 headroom, outputs at vcm and at +0.7 V differential
      - at least 50 mV
      - 79.3 and 72.7 mV at least
      - extracted OTA1
-   * - integrator 1 settling to 0.1%, ss_hot and ss_cold
+   * - integrator 1 settling to 0.1%, ss_hot and ss_cold, timed from ph2dac's rise (about 2.4 ns after
+       phase 2 begins at ss_hot) for the loop's largest x1 step in clocked operation
      - at most 22 ns
-     - 20.8 and 16.8 ns
+     - 19.15 and 16.35 ns, and 19.29 and 16.46 ns with every block drawn (clean-clone run of 04aaa5b)
      - extracted integrator 1
    * - resonator over the integration capacitance
      - within 0.5% of 0.013
@@ -321,9 +322,7 @@ Open items
 ----------
 
 Every figure not yet met stands in ``signoff/pending`` with its best figure and its attempts. They
-are the -0.4 V point at ff_cold (integrator 2 ran out once near cycle 120, so its DC error, start-up
-and model agreement missed, while every other point met them), the spread of integrator 1's drawn DAC
-units (1.3% against 0.2%), the 0.3 V points outside tt,
+are the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the 0.3 V points outside tt,
 which are a recorded make target (``doc/dc_third_corners.rst``), the CPU time of CI, and the drawn
 bootstrapped switch's time constant.
 The stretch SNDR at tt is missed and printed. Findings from the block work that no row covers yet are

@@ -15,7 +15,11 @@ SOURCES = {
     "loop1": "extracted OTA1 and bias",
     "loop2": "extracted OTA2 and bias, hand-wired network",
     "loop_adder": "extracted adder OTA and bias, hand-wired network",
-    "settling": "extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers",
+    "settling": (
+        "extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers;"
+        " timed from ph2dac's rise, about 2.4 ns after phase 2 begins at ss_hot, for the loop's largest"
+        " x1 step in clocked operation"
+    ),
     "dc": f"transistors, {CORE}",
     "power": f"transistors, {CORE}",
     "coefficients": "netlist capacitors of the extracted integrators and adder",

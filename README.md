@@ -50,10 +50,10 @@ from the published design are listed under "Changes from the published design" b
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 3602ef3 (empty HOME, eight
+Every figure below comes from one clean-clone run of `.ci/run` on commit 04aaa5b (empty HOME, eight
 cores), with the whole analog core simulated from its extraction. `signoff run signoff/modulator.toml`
 ended SIGNOFF OPEN, every failing row in `signoff/pending`, and the four configurations of the drawn
-blocks ended SIGNOFF PASS. `make check` took 2741 s and `.ci/run` 45.7 minutes and 285 CPU-minutes. The table is signoff's own
+blocks ended SIGNOFF PASS. `make check` took 2997 s and `.ci/run` 50.0 minutes and 294 CPU-minutes. The table is signoff's own
 summary (`spec/table.md` of that run), the worst value over the corners that each row names, and
 `doc/results_table.py` adds the Source column: whether the figure comes from the model, the schematic
 or an extracted layout. Signoff marks a row "on the schematic" whenever a block of its bench is still a
@@ -62,21 +62,21 @@ was simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 57.062 | dB | ss_hot | 57.062 | 57.062 | met on the schematic | model, on block runs with the analog core extracted |
+| model SNDR over 625 kHz, -2 dBFS sine near 200 kHz | at least 56 | 56.57 | dB | ss_hot | 56.57 | 56.57 | met on the schematic | model, on block runs with the analog core extracted |
 | model, -1 dBFS sine: samples where the quantizer input lies beyond its range | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic | model, on block runs with the analog core extracted |
 | how far the -1 dBFS input lies above the quantizer full scale measured on transistors | at least 2 | 4.9234 | dB | ff_cold | 4.9234 | 5.0315 | met on the schematic | model, on block runs with the analog core extracted |
 | share of mismatch samples (DAC capacitors, comparator offsets) with model SNDR of 53 dB or more at -2 dBFS, DWA on, no trim | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with the analog core extracted |
-| model SNDR at -2 dBFS | at least 58 | 56.818 | dB | tt | 56.818 | 56.818 | missed on the schematic (stretch) | model, on block runs with the analog core extracted |
-| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.715 | dB | ss_hot | 60.715 | 62.099 | met on the schematic | extracted OTA1 and bias |
-| first OTA, differential loop in the integration phase | at least 60 | 79.482 | deg | ss_cold | 79.482 | 92.994 | met on the schematic | extracted OTA1 and bias |
-| first integrator, worst step, time to settle within 0.1% | at most 22 | 21.028 | ns | ss_hot | 16.94 | 21.028 | met on the schematic | extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers |
-| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=0.4 | 0 | 6.9389e-15 | met on the schematic | transistors, the analog core extracted |
-| the same at every corner | at most 2 | 10.156 | % | ff_cold vid=-0.4 | 0 | 10.156 | missed on the schematic | transistors, the analog core extracted |
-| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 2 | 6.9389e-15 | 0.78125 | met on the schematic | transistors, the analog core extracted |
-| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 9.7656 | % | ff_cold vid=-0.4 | 0 | 9.7656 | missed on the schematic | model against the transistors, the analog core extracted |
-| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 141 | cycles | ff_cold vid=-0.4 | 8 | 141 | missed on the schematic | transistors, the analog core extracted |
-| supply, bias and reference power of the analog blocks | at most 6 | 3.6854 | mW | tt | 3.6854 | 3.6854 | met on the schematic | transistors, the analog core extracted |
-| ota1_cm_phase_margin | at least 45 | 79.865 | deg | ss_cold | 79.865 | 84.958 | met on the schematic | extracted OTA1 and bias |
+| model SNDR at -2 dBFS | at least 58 | 56.484 | dB | tt | 56.484 | 56.484 | missed on the schematic (stretch) | model, on block runs with the analog core extracted |
+| first OTA, open-loop DC gain in the integration-phase loop | at least 50 | 60.711 | dB | ss_hot | 60.711 | 62.099 | met on the schematic | extracted OTA1 and bias |
+| first OTA, differential loop in the integration phase | at least 60 | 83.5 | deg | ff_cold | 83.5 | 97.082 | met on the schematic | extracted OTA1 and bias |
+| first integrator, worst step, time to settle within 0.1% | at most 22 | 19.154 | ns | ss_hot | 16.347 | 19.154 | met on the schematic | extracted integrator 1, bias, integrator 2 and adder, schematic clock generator and drivers; timed from ph2dac's rise, about 2.4 ns after phase 2 begins at ss_hot, for the loop's largest x1 step in clocked operation |
+| mean code over 128 cycles after a 16-cycle start, minus the input, in % of full scale | at most 2 | 6.9389e-15 | % | tt vid=-0.4 | 6.9389e-15 | 6.9389e-15 | met on the schematic | transistors, the analog core extracted |
+| the same at every corner | at most 2 | 0.39062 | % | ff_cold vid=0.4 | 0 | 0.39062 | met on the schematic | transistors, the analog core extracted |
+| the same DC test in four mismatch samples | at most 2 | 0.78125 | % | tt vid=0.4 sample 2 | 0 | 0.78125 | met on the schematic | transistors, the analog core extracted |
+| model mean code minus transistor mean code, in % of full scale | at most 1.5 | 0.39062 | % | tt vid=-0.4 | 0 | 0.39062 | met on the schematic | model against the transistors, the analog core extracted |
+| cycles from supply ramp until every OTA's output common mode and the bias have settled | at most 16 | 12 | cycles | ss_hot vid=-0.4 | 9 | 12 | met on the schematic | transistors, the analog core extracted |
+| supply, bias and reference power of the analog blocks | at most 6 | 3.687 | mW | tt | 3.687 | 3.687 | met on the schematic | transistors, the analog core extracted |
+| ota1_cm_phase_margin | at least 45 | 77.711 | deg | ss_cold | 77.711 | 82.419 | met on the schematic | extracted OTA1 and bias |
 | ota2_phase_margin | at least 60 | 81.095 | deg | ss_cold | 81.095 | 106.24 | met on the schematic | extracted OTA2 and bias, hand-wired network |
 | ota2_cm_phase_margin | at least 45 | 74.322 | deg | ff_cold | 74.322 | 80.035 | met on the schematic | extracted OTA2 and bias, hand-wired network |
 | adder_phase_margin | at least 60 | 84.883 | deg | ff_cold | 84.883 | 103.07 | met on the schematic | extracted adder OTA and bias, hand-wired network |
@@ -87,8 +87,8 @@ was simulated.
 | dwa_hold_slack | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed netlist, OpenROAD |
 | dwa_route_violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist, OpenROAD |
 | times a DWA select changed while ph2dac was high | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
-| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.68872 | ns | ff_cold vid=-0.4 | 0.68872 | 3.4745 | met on the schematic | transistors, the analog core extracted |
-| dac_select_margin_third | at least 0.5 | 1.6701 | ns | tt vid=-0.3 | 1.6701 | 1.6748 | met on the schematic | transistors, the analog core extracted |
+| least time from a DWA select's last change to the ph2dac edge | at least 0.5 | 0.53746 | ns | ff_cold vid=0.4 | 0.53746 | 3.4121 | met on the schematic | transistors, the analog core extracted |
+| dac_select_margin_third | at least 0.5 | 1.6688 | ns | tt vid=0.3 | 1.6688 | 1.6714 | met on the schematic | transistors, the analog core extracted |
 | dac_select_timing_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
 | dac_break_before_make_third | at most 0 | 0 |  | tt vid=-0.3 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
 | times a DAC unit's switches to vrefp and vrefn conducted together | at most 0 | 0 |  | tt vid=-0.4 | 0 | 0 | met on the schematic | transistors, the analog core extracted |
@@ -99,24 +99,24 @@ was simulated.
 | different quantizer codes in the -1 dBFS run | at least 5 | 5 |  | tt | 5 | 5 | met on the schematic | transistors, the analog core extracted |
 | largest difference in use between DAC elements in the -1 dBFS run | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
 | the same in the -1 dBFS run, where all five codes toggle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
-| dac_select_margin_sine | at least 0.5 | 1.6711 | ns | tt | 1.6711 | 1.6711 | met on the schematic | transistors, the analog core extracted |
+| dac_select_margin_sine | at least 0.5 | 1.6865 | ns | tt | 1.6865 | 1.6865 | met on the schematic | transistors, the analog core extracted |
 | dac_break_before_make_sine | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | transistors, the analog core extracted |
-| integrator 2's gain fitted on the whole modulator's own waveforms, against the block run's | at least -3, at most 3 | 0.095751 | % | tt | 0.095751 | 0.095751 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
-| the adder's x1 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | 0.0074939 | % | tt | 0.0074939 | 0.0074939 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
-| the adder's x2 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -1.6414 | % | tt | -1.6414 | -1.6414 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
-| the resonator gain g fitted on the whole modulator, against the block run's | at least -50, at most 50 | -0.53466 | % | tt | -0.53466 | -0.53466 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
-| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.030232 | mV | ss_cold | 0.00035798 | 0.030232 | met on the schematic | model, on block runs with the analog core extracted |
-| adder_reset_residue_mismatch | at most 1 | 0.58314 | mV | ss_cold sample 18 | 0.025726 | 0.58314 | met on the schematic | model, on block runs with the analog core extracted |
-| largest OTA output excursion from vcm in the fitted cycles of the model's block run | at most 0.4 | 0.23607 | V | ff_cold | 0.22716 | 0.23607 | met on the schematic | model, on block runs with the analog core extracted |
-| block_run_swing_mismatch | at most 0.4 | 0.29367 | V | ss_cold sample 16 | 0.2194 | 0.29367 | met on the schematic | model, on block runs with the analog core extracted |
-| largest standard error of a fitted gain (input, each DAC unit, integrator 2, the adder's three) | at most 1 | 0.17213 | % | ff_cold | 0.14175 | 0.17213 | met on the schematic | model, on block runs with the analog core extracted |
-| block_fit_gain_error_mismatch | at most 1 | 0.15526 | % | ss_cold sample 16 | 0.12804 | 0.15526 | met on the schematic | model, on block runs with the analog core extracted |
-| standard error of the fitted resonator gain g | at most 10 | 0.71555 | % | ss_hot | 0.14118 | 0.71555 | met on the schematic | model, on block runs with the analog core extracted |
-| block_fit_resonator_error_mismatch | at most 10 | 0.54196 | % | ss_cold sample 40 | 0.22492 | 0.54196 | met on the schematic | model, on block runs with the analog core extracted |
-| fitted pole of integrator 1, which the OTA's gain holds just under 1 | at least 0.99, at most 1.005 | 1.0007 |  | ff_cold | 0.99871 | 1.0007 | met on the schematic | model, on block runs with the analog core extracted |
-| block_fit_integrator1_pole_mismatch | at least 0.99, at most 1.005 | 0.9992 |  | ss_cold sample 9 | 0.99855 | 0.9992 | met on the schematic | model, on block runs with the analog core extracted |
-| rms residual of integrator 1's fit, every fitted term included | at most 1 | 0.049177 | mV | ss_hot | 0.009336 | 0.049177 | met on the schematic | model, on block runs with the analog core extracted |
-| block_fit_residual_mismatch | at most 1 | 0.037295 | mV | ss_cold sample 37 | 0.015118 | 0.037295 | met on the schematic | model, on block runs with the analog core extracted |
+| integrator 2's gain fitted on the whole modulator's own waveforms, against the block run's | at least -3, at most 3 | 0.2413 | % | tt | 0.2413 | 0.2413 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the adder's x1 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | 0.058712 | % | tt | 0.058712 | 0.058712 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the adder's x2 gain fitted on the whole modulator, against the block run's | at least -3, at most 3 | -1.1339 | % | tt | -1.1339 | -1.1339 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| the resonator gain g fitted on the whole modulator, against the block run's | at least -50, at most 50 | -1.3635 | % | tt | -1.3635 | -1.3635 | met on the schematic | fit on the whole modulator's waveforms against its own block run, the analog core extracted |
+| rms of the adder's output difference left at the end of its phase-2 reset | at most 1 | 0.025754 | mV | ss_cold | 0.00030772 | 0.025754 | met on the schematic | model, on block runs with the analog core extracted |
+| adder_reset_residue_mismatch | at most 1 | 0.58397 | mV | ss_cold sample 18 | 0.026815 | 0.58397 | met on the schematic | model, on block runs with the analog core extracted |
+| largest OTA output excursion from vcm in the fitted cycles of the model's block run | at most 0.4 | 0.23596 | V | ff_cold | 0.22736 | 0.23596 | met on the schematic | model, on block runs with the analog core extracted |
+| block_run_swing_mismatch | at most 0.4 | 0.29636 | V | ss_cold sample 16 | 0.22005 | 0.29636 | met on the schematic | model, on block runs with the analog core extracted |
+| largest standard error of a fitted gain (input, each DAC unit, integrator 2, the adder's three) | at most 1 | 0.17012 | % | ff_cold | 0.14219 | 0.17012 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_gain_error_mismatch | at most 1 | 0.15452 | % | ss_cold sample 16 | 0.13442 | 0.15452 | met on the schematic | model, on block runs with the analog core extracted |
+| standard error of the fitted resonator gain g | at most 10 | 0.77542 | % | ss_cold | 0.21829 | 0.77542 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_resonator_error_mismatch | at most 10 | 0.76958 | % | ss_cold sample 3 | 0.3171 | 0.76958 | met on the schematic | model, on block runs with the analog core extracted |
+| fitted pole of integrator 1, which the OTA's gain holds just under 1 | at least 0.99, at most 1.005 | 1.0012 |  | ff_cold | 0.99837 | 1.0012 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_integrator1_pole_mismatch | at least 0.99, at most 1.005 | 0.99886 |  | ss_cold sample 6 | 0.99811 | 0.99886 | met on the schematic | model, on block runs with the analog core extracted |
+| rms residual of integrator 1's fit, every fitted term included | at most 1 | 0.052383 | mV | ss_cold | 0.014472 | 0.052383 | met on the schematic | model, on block runs with the analog core extracted |
+| block_fit_residual_mismatch | at most 1 | 0.048678 | mV | ss_cold sample 3 | 0.020627 | 0.048678 | met on the schematic | model, on block runs with the analog core extracted |
 | share of mismatch samples with no quantizer input beyond its range at -1 dBFS | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | model, on block runs with the analog core extracted |
 | time constant of every switch kind with its capacitor, bootstrapped ones over 0.4 to 1.2 V | at most 1.7 | 1.1883 | ns | ss_cold | 0.8125 | 1.1883 | met on the schematic | schematic |
 | worst distance of a comparator's trip point from its threshold, ramped both ways | at most 10 | 5 | mV | ff_cold | 1 | 5 | met on the schematic | schematic |
@@ -145,21 +145,21 @@ was simulated.
 
 Each drawn block has its own configuration, which checks DRC in KLayout and Magic, LVS and the
 capacitance extraction, and judges one row on the block's extraction at the four corners. Every
-configuration below ended SIGNOFF PASS in the clean-clone runs of commits d58810d and 3602ef3. Integrator 1's
+configuration below ended SIGNOFF PASS in the clean-clone run of commit 04aaa5b. Integrator 1's
 settling bench holds the drawn bias, integrator 2 and adder as its loads, and takes its phases and DAC
-gates from sources delayed as the clocks bench measures the DAC drivers.
+gates from sources delayed as the clocks bench measures the DAC drivers. It times the loop's largest x1
+step in clocked operation, after twelve clocked cycles, from ph2dac's rise, which comes about 2.4 ns
+after phase 2 begins at ss_hot.
 
 | Configuration | Drawn cells (area, um2) | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|---|---|
-| `signoff/integrator1.toml` | integrator1 (84016, with OTA1), ota1 (13036) | time to settle within 0.1% after the worst step | at most 22 ns | 20.859 ns | ss_hot | 16.988 ns |
+| `signoff/integrator1.toml` | integrator1 (84016, with OTA1), ota1 (13036) | time to settle within 0.1% after the largest x1 step in clocked operation, from ph2dac's rise | at most 22 ns | 19.288 ns | ss_hot | 16.46 ns |
 | `signoff/bias.toml` | bias (11265) | start-up of the four bias lines into the modulator's gate loads | at most 700 ns | 637.25 ns | ss_hot | 478.25 ns |
 | `signoff/integrator2.toml` | ota2 (5960), integrator2 (44420) | OTA2 alone, differential loop phase margin | at least 60 deg | 74.926 deg | ss_cold | 77.24 deg |
 | `signoff/adder.toml` | ota_adder (6980), adder (67047) | the adder's OTA alone, differential loop phase margin | at least 60 deg | 79.928 deg | ss_cold | 81.571 deg |
 
-The stretch row, the model's SNDR at tt, reads 56.98 dB against 58 and is printed as a stretch goal,
-which does not fail the run. What stands in `signoff/pending`: the -0.4 V point at ff_cold, where
-integrator 2 ran out once near cycle 120 and that point's DC error, start-up and model agreement missed
-(every other point met them), the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the
+The stretch row, the model's SNDR at tt, reads 56.48 dB against 58 and is printed as a stretch goal,
+which does not fail the run. What stands in `signoff/pending`: the spread of integrator 1's drawn DAC units (1.3% against 0.2%), the
 0.3 V points at the corners outside tt (a make target, `doc/dc_third_corners.rst`), the CPU time of CI,
 and the drawn bootstrapped switch's time constant. The design review and its coverage are in `doc/design_review.rst`,
 the design failures met so far in `doc/failures.rst`, the CPU time of each bench in `doc/cpu.rst`, the
