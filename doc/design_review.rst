@@ -354,6 +354,12 @@ test covers them yet.
   blocks' own rows (``ota2_loop``, ``ota_adder_loop``) put ideal capacitors of the drawn values around
   the extracted OTA instead, and read 15 and 6 degrees lower than the copies at tt, because ideal
   switches drop the lead of the switch resistance.
+- Four more benches copy devices of the cells instead of instantiating them. ``benches/loop1.sp`` wires
+  integrator 1's capacitors and switches around the extracted OTA1 by hand, to break the loop at OTA1's
+  gates, so ``ota1_gain`` and ``ota1_phase_margin`` judge that copy, whose sizes follow
+  ``cells/integrator1.spice`` only by hand. ``benches/ota_op.sp`` takes OTA1's device sizes again as Vdsat
+  replicas, ``benches/switch.sp`` builds each switch kind from its own devices, and
+  ``benches/quantizer.sp`` biases the quantizer from its own diodes in place of the bias cell.
 - On their extractions, integrator 2 settles to 0.5% in 18.0 ns of its 23.1 ns phase and the adder in
   18.5 of 23.3 ns at ss_hot, against 9.5 and 8.6 ns on the schematics at tt, because the drawn summing
   nodes carry far more wiring than their 5 and 8 fF estimates (scratch step decks of each block). The
